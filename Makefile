@@ -4,7 +4,7 @@ LEAVES := bias ota dac phases gain_core
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/alpine_gauge.toml
 
-.PHONY: all netlists rtl test clean
+.PHONY: all netlists rtl test clean logic-test
 
 all: netlists rtl
 	signoff sim $(CONFIG) channel --corner tt
@@ -16,6 +16,30 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+# nulling logic: the image that d_cosim loads, both testbenches and the co-simulation smoke deck
+rtl: build/rtl/null_search.vvp
+
+build/rtl/null_search.vvp: rtl/null_search.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# ngspice exits 0 when d_cosim can't load its image, so the smoke deck is judged by its printout
+logic-test: rtl
+	@mkdir -p build/logic/tb build/logic/reset build/logic/cosim_smoke
+	iverilog -g2012 -o build/logic/tb/null_search_tb.vvp tests/null_search_tb.sv rtl/null_search.sv
+	cd build/logic/tb && vvp -n null_search_tb.vvp > null_search_tb.log; status=$$?; cat null_search_tb.log; \
+		test $$status -eq 0 && grep -qx 'failures = 0' null_search_tb.log
+	iverilog -g2012 -o build/logic/reset/null_search_reset_tb.vvp tests/null_search_reset_tb.sv rtl/null_search.sv
+	cd build/logic/reset && vvp -n null_search_reset_tb.vvp > null_search_reset_tb.log; status=$$?; cat null_search_reset_tb.log; \
+		test $$status -eq 0 && grep -qx 'unknown_outputs = 0' null_search_reset_tb.log
+	printf 'set num_threads=1\n' > build/logic/cosim_smoke/.spiceinit
+	ln -sf ../../rtl/null_search.vvp build/logic/cosim_smoke/null_search.vvp
+	cd build/logic/cosim_smoke && ngspice -b ../../../tests/cases/cosim_smoke.sp > cosim_smoke.log 2>&1; \
+		grep -E '^[a-z_]+ = ' cosim_smoke.log
+	@while read -r line; do \
+		grep -qxF "$$line" build/logic/cosim_smoke/cosim_smoke.log || { echo "cosim_smoke: expected $$line"; exit 1; }; \
+	done < tests/cases/null_search_smoke.expected
 
 clean:
 	rm -rf build
