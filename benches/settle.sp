@@ -1,0 +1,39 @@
+settle: held output step of 175 mV into the ADC load
+
+.include ../spice/alpine_gauge.spice
+.include ../spice/gain_stage.spice
+.include bridge.inc
+.include adc.inc
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vclk clk_src 0 pulse(0 {vddd} 250u 10n 10n {250u-10n} 500u)
+rclk clk_src clk 1k
+vstrobe strobe 0 pulse(0 {vddd} 200u 10n 10n 10u 500u)
+
+* code 128
+rd0 0 d0 1k
+rd1 0 d1 1k
+rd2 0 d2 1k
+rd3 0 d3 1k
+rd4 0 d4 1k
+rd5 0 d5 1k
+rd6 0 d6 1k
+vd7 d7_src 0 {vddd}
+rd7 d7_src d7 1k
+
+* 100 Ohm of gauge error gives 2.5 mV at the bridge and 175 mV held
+xbridge bp bn 0 bridge dr=100
+
+xchannel vdd 0 vddd bp bn clk d0 d1 d2 d3 d4 d5 d6 d7 vout vmm alpine_gauge
+xadc vout vmm strobe cmp adc_model
+
+.tran 0.1u 760u
+.save v(vout) v(vmm) v(clk)
+
+.control
+run
+set wr_singlescale
+wrdata settle.txt v(vout)-v(vmm) v(clk)
+.endc
+.end

@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+"""Whole-channel run: null a pre-strained gauge with null_search acting, then hold a strain step."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PRESTRAIN_OHM = 47.3
+STEP_OHM = 4.2
+PERIOD = 500e-6
+MAX_PERIODS = 40
+
+
+def code_from_levels(levels, high):
+    """The code that eight bit voltages (d0 first) stand for; a level between 20% and 80% of high is no bit."""
+    if len(levels) != 8:
+        raise ValueError(f"expected 8 bit levels, got {len(levels)}")
+    code = 0
+    for index, level in enumerate(levels):
+        if not math.isfinite(level) or 0.2 * high < level < 0.8 * high:
+            raise ValueError(f"d{index} is at {level:.3f} V, neither 0 nor {high:.3f} V")
+        code |= (level >= 0.5 * high) << index
+    return code
+
+
+def target_code(transfer):
+    """The code whose bridge difference lies nearest zero, from (code, volts) pairs of all 256 codes."""
+    codes = sorted(code for code, _ in transfer)
+    if codes != list(range(256)):
+        raise ValueError("the DAC sweep does not hold each code from 0 to 255 once")
+    values = dict(transfer)
+    if not all(math.isfinite(value) for value in values.values()):
+        raise ValueError("the DAC sweep holds a value that is not a number")
+    slope = values[255] - values[0]
+    if slope == 0:
+        raise ValueError("the DAC sweep is flat")
+    return min(values, key=lambda code: abs(values[code]))
+
+
+def read_table(path, columns):
+    if not Path(path).is_file():
+        raise ValueError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0][0] not in "+-.0123456789":
+            continue
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a row of numbers") from None
+        if len(row) != columns:
+            raise ValueError(f"{path}:{number}: {len(row)} columns, expected {columns}")
+        rows.append(row)
+    if not rows:
+        raise ValueError(f"{path} holds no data")
+    return rows
+
+
+def header_lines():
+    return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+
+
+def sweep_deck():
+    lines = ["* DAC sweep over all codes into the pre-strained bridge", *header_lines(),
+             f'.include "{ROOT}/benches/bridge.inc"',
+             "vdd vdd 0 {vdd}", "vddd vddd 0 {vddd}", "vcode code 0 0",
+             "xbias vdd 0 ib_amp ib_sh ib_dac vmm vbr bias",
+             "xamp_load vdd 0 vmm vmm amp_out ib_amp ota",
+             "xsh_load vdd 0 vmm vmm sh_out ib_sh ota",
+             "xdac vdd 0 vddd ib_dac d0 d1 d2 d3 d4 d5 d6 d7 bp bn dac",
+             f"xbridge bp bn 0 bridge dr={PRESTRAIN_OHM}"]
+    for index in range(8):
+        weight = 2 ** index
+        lines.append(f"bd{index} d{index} 0 v={{vddd}}*(floor(v(code)/{weight}+0.5/{weight}) - 2*floor(v(code)/{2 * weight}+0.5/{2 * weight}))")
+    lines += [".dc vcode 0 255 1", ".control", "run", "set wr_singlescale", "wrdata sweep.txt v(bp)-v(bn)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def channel_deck():
+    stop = MAX_PERIODS * PERIOD
+    return "\n".join([
+        "* whole channel with null_search in the loop", *header_lines(),
+        f'.include "{ROOT}/spice/gain_stage.spice"', f'.include "{ROOT}/spice/alpine_gauge.spice"',
+        f'.include "{ROOT}/benches/bridge.inc"', f'.include "{ROOT}/benches/adc.inc"',
+        f'.include "{ROOT}/benches/null_search_cosim.inc"',
+        "vdd vdd 0 {vdd}", "vddd vddd 0 {vddd}",
+        "vclk clk_src 0 pulse(0 {vddd} 250u 10n 10n {250u-10n} 500u)", "rclk clk_src clk 1k",
+        "vstrobe strobe 0 pulse(0 {vddd} 200u 10n 10n 10u 500u)",
+        "* rst_n falls after time zero, because the logic misses a reset that is low from the start",
+        "vrst rst_src 0 pwl(0 {vddd} 10u {vddd} 10.01u 0 100u 0 100.01u {vddd})", "rrst rst_src rst_n 1k",
+        "vstart start_src 0 pwl(0 0 150u 0 150.01u {vddd})", "rstart start_src start 1k",
+        "* the gauge steps at the first ADC decision after done, and the run stops one sample later",
+        "abench_in [done strobe] [done_d strobe_d] bench_in",
+        "alatch1 done_d strobe_d null null after1 null bench_latch",
+        "alatch2 after1 strobe_d null null after2 null bench_latch",
+        "abench_out [after1 after2] [step after2_v] bench_out",
+        ".model bench_in adc_bridge in_low={vddd/2} in_high={vddd/2}",
+        ".model bench_latch d_dff",
+        ".model bench_out dac_bridge out_low=0 out_high=1 t_rise=10n t_fall=10n",
+        f"xbridge bp bn 0 step bridge_step dr={PRESTRAIN_OHM} dstep={STEP_OHM}",
+        "xchannel vdd 0 vddd bp bn clk d0 d1 d2 d3 d4 d5 d6 d7 vout vmm alpine_gauge",
+        "xadc vout vmm strobe cmp adc_model",
+        "xlogic vddd 0 clk rst_n start cmp d0 d1 d2 d3 d4 d5 d6 d7 busy done range_err null_search_a",
+        ".save v(vout) v(vmm) v(vddd) v(done) v(range_err) v(after2_v) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
+        ".control",
+        "stop when v(after2_v) > 0.5",
+        f"tran 1u {stop:g}",
+        "set wr_singlescale",
+        "wrdata channel.txt v(vout)-v(vmm) v(vddd) v(done) v(range_err) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
+        ".endc", ".end"]) + "\n"
+
+
+def first_rise(times, values, level):
+    for index in range(1, len(times)):
+        if values[index - 1] < level <= values[index]:
+            return times[index]
+    return None
+
+
+def value_at(times, values, moment):
+    """Linear interpolation at one moment inside the data."""
+    if not times[0] <= moment <= times[-1]:
+        raise ValueError(f"{moment * 1e6:.1f} us lies outside the run")
+    for index in range(1, len(times)):
+        if times[index] >= moment:
+            span = times[index] - times[index - 1]
+            share = (moment - times[index - 1]) / span if span else 1.0
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def average(times, values, start, stop):
+    """Time average between two moments, by the trapezoid rule over the points inside."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise ValueError(f"the window {start * 1e6:.1f} to {stop * 1e6:.1f} us lies outside the run")
+    points = [(start, value_at(times, values, start))]
+    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
+    points.append((stop, value_at(times, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def null_result(rows):
+    """Final code, range error, search length and held step from the columns of channel.txt."""
+    times, output, supply, done, range_err, *levels = map(list, zip(*rows))
+    high = supply[-1]
+    t_done = first_rise(times, done, high / 2)
+    if t_done is None:
+        raise ValueError(f"done never rose within {times[-1] * 1e3:.1f} ms")
+    held = t_done + 400e-6
+    code = code_from_levels([value_at(times, level, held) for level in levels], high)
+    before = average(times, output, t_done + 400e-6, t_done + 440e-6)
+    after = average(times, output, t_done + 900e-6, t_done + 940e-6)
+    return {"code": code, "range_err": int(value_at(times, range_err, held) > high / 2),
+            "periods": round((t_done - 250e-6) / PERIOD), "step_mv": (after - before) * 1e3}
+
+
+def simulate(name, text, folder):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line]
+    if done.returncode != 0 or errors:
+        raise SystemExit(f"ngspice failed on {deck}: {(errors or ['exit code %d' % done.returncode])[0]}")
+    return log
+
+
+def main(argv=None):
+    argparse.ArgumentParser(description=__doc__).parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise SystemExit(f"{name} is not set: this bench runs under signoff")
+    vvp = ROOT / "build" / "rtl" / "null_search.vvp"
+    if not vvp.is_file():
+        raise SystemExit(f"{vvp} is missing: run make rtl")
+    link = folder / "null_search.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+
+    simulate("sweep", sweep_deck(), folder)
+    try:
+        target = target_code([(int(round(code)), volts) for code, volts in read_table(folder / "sweep.txt", 2)])
+    except ValueError as error:
+        raise SystemExit(f"the DAC sweep gave no target: {error}")
+
+    simulate("channel", channel_deck(), folder)
+    try:
+        result = null_result(read_table(folder / "channel.txt", 13))
+    except ValueError as error:
+        raise SystemExit(f"the channel run did not end in a null and two held samples: {error}")
+
+    print(f"code_target = {target}")
+    print(f"code_final = {result['code']}")
+    print(f"null_err_codes = {abs(result['code'] - target)}")
+    print(f"range_err = {result['range_err']}")
+    print(f"search_periods = {result['periods']}")
+    print(f"held_step_mv = {result['step_mv']:.4f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,139 @@
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import channel  # noqa: E402
+
+HIGH = 1.2
+
+
+def levels(code):
+    return [HIGH * ((code >> index) & 1) for index in range(8)]
+
+
+def run_rows(code, t_done, before_mv, after_mv, range_err=0, stop=None):
+    """Columns of channel.txt: time, vout - vmm, vddd, done, range_err, d0..d7."""
+    rows = []
+    stop = stop or t_done + 1e-3
+    for index in range(int(stop / 1e-6) + 1):
+        time = index * 1e-6
+        done = HIGH if time >= t_done else 0.0
+        out = (before_mv if time < t_done + 450e-6 else after_mv) * 1e-3
+        bits = levels(code) if time >= t_done else levels(128)
+        rows.append([time, out, HIGH, done, HIGH * range_err, *bits])
+    return rows
+
+
+class Codes(unittest.TestCase):
+    def test_levels_to_code(self):
+        for code in (0, 1, 77, 128, 200, 255):
+            self.assertEqual(channel.code_from_levels(levels(code), HIGH), code)
+
+    def test_bit_order(self):
+        self.assertEqual(channel.code_from_levels([HIGH] + [0.0] * 7, HIGH), 1)
+        self.assertEqual(channel.code_from_levels([0.0] * 7 + [HIGH], HIGH), 128)
+
+    def test_level_in_between_is_no_bit(self):
+        with self.assertRaises(ValueError):
+            channel.code_from_levels([0.6] + [0.0] * 7, HIGH)
+
+    def test_wrong_count(self):
+        with self.assertRaises(ValueError):
+            channel.code_from_levels([0.0] * 7, HIGH)
+
+
+class Target(unittest.TestCase):
+    def transfer(self, null, slope):
+        return [(code, slope * (code - null)) for code in range(256)]
+
+    def test_falling_transfer(self):
+        self.assertEqual(channel.target_code(self.transfer(130.3, -21e-6)), 130)
+        self.assertEqual(channel.target_code(self.transfer(130.7, -21e-6)), 131)
+
+    def test_rising_transfer(self):
+        self.assertEqual(channel.target_code(self.transfer(20.2, 21e-6)), 20)
+
+    def test_order_of_rows_does_not_matter(self):
+        rows = self.transfer(200.4, -21e-6)
+        self.assertEqual(channel.target_code(list(reversed(rows))), 200)
+
+    def test_missing_code(self):
+        with self.assertRaises(ValueError):
+            channel.target_code(self.transfer(100, -21e-6)[:-1])
+
+    def test_not_a_number(self):
+        rows = self.transfer(100, -21e-6)
+        rows[5] = (5, float("nan"))
+        with self.assertRaises(ValueError):
+            channel.target_code(rows)
+
+    def test_flat(self):
+        with self.assertRaises(ValueError):
+            channel.target_code([(code, 0.0) for code in range(256)])
+
+
+class Waveforms(unittest.TestCase):
+    def test_average_of_a_ramp(self):
+        times = [index * 1e-6 for index in range(101)]
+        self.assertAlmostEqual(channel.average(times, times, 20e-6, 40e-6), 30e-6, places=12)
+
+    def test_value_at_interpolates(self):
+        self.assertAlmostEqual(channel.value_at([0.0, 1.0], [0.0, 2.0], 0.25), 0.5)
+
+    def test_window_outside_the_run(self):
+        with self.assertRaises(ValueError):
+            channel.average([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
+
+    def test_null_result(self):
+        result = channel.null_result(run_rows(203, 7.25e-3, 0.8, 8.15, stop=8.3e-3))
+        self.assertEqual(result["code"], 203)
+        self.assertEqual(result["range_err"], 0)
+        self.assertEqual(result["periods"], 14)
+        self.assertAlmostEqual(result["step_mv"], 7.35, places=6)
+
+    def test_negative_step_and_range_error(self):
+        result = channel.null_result(run_rows(255, 5.75e-3, 3.0, -4.35, range_err=1, stop=6.8e-3))
+        self.assertEqual(result["range_err"], 1)
+        self.assertAlmostEqual(result["step_mv"], -7.35, places=6)
+
+    def test_done_never_rises(self):
+        rows = run_rows(100, 1.0, 0.0, 0.0, stop=3e-3)
+        with self.assertRaises(ValueError):
+            channel.null_result(rows)
+
+    def test_run_stops_before_the_second_sample(self):
+        with self.assertRaises(ValueError):
+            channel.null_result(run_rows(100, 2.25e-3, 0.0, 7.0, stop=2.9e-3))
+
+
+class Tables(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write(text)
+        handle.close()
+        return handle.name
+
+    def test_reads_numbers(self):
+        self.assertEqual(channel.read_table(self.write("0 1.5\n1 2.5\n"), 2), [[0.0, 1.5], [1.0, 2.5]])
+
+    def test_missing_file(self):
+        with self.assertRaises(ValueError):
+            channel.read_table("/nonexistent/sweep.txt", 2)
+
+    def test_garbled(self):
+        with self.assertRaises(ValueError):
+            channel.read_table(self.write("0 1.5\n1 x2.5\n"), 2)
+
+    def test_wrong_columns(self):
+        with self.assertRaises(ValueError):
+            channel.read_table(self.write("0 1.5 3\n"), 2)
+
+    def test_empty(self):
+        with self.assertRaises(ValueError):
+            channel.read_table(self.write(""), 2)
+
+
+if __name__ == "__main__":
+    unittest.main()
