@@ -3,8 +3,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bias ota dac phases gain_core
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/alpine_gauge.toml
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl test clean logic-test
+.PHONY: all netlists rtl test clean logic-test crossings
 
 all: netlists rtl
 	signoff sim $(CONFIG) channel --corner tt
@@ -40,6 +42,26 @@ logic-test: rtl
 	@while read -r line; do \
 		grep -qxF "$$line" build/logic/cosim_smoke/cosim_smoke.log || { echo "cosim_smoke: expected $$line"; exit 1; }; \
 	done < tests/cases/null_search_smoke.expected
+
+# what CI runs: the build, the measurement tests, the logic tests and the whole sign-off
+test: netlists rtl
+	python3 -m unittest discover -s tests -v
+	$(MAKE) logic-test
+	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# each block's shortest bench at the crossings beyond the locked corners, outside CI;
+# the figures land in sweeps/crossings.txt, misses and failed runs too
+CROSSING_BENCHES := startup dac ota phases gain loop
+CROSSING_CORNERS := ss_cold_fastpass ff_cold_slowpass ff_hot_low ss_cold_shift
+crossings: netlists
+	@echo "# make crossings, $$(git describe --always --dirty), schematic netlists" > sweeps/crossings.txt
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		signoff sim sweeps/crossings.toml $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off' >> sweeps/crossings.txt \
+			|| echo "$$bench $$corner: the run failed" >> sweeps/crossings.txt; \
+	done; done
+	@cat sweeps/crossings.txt
 
 clean:
 	rm -rf build

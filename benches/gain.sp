@@ -5,8 +5,9 @@ gain: held output step over bridge step, DAC at code 128
 .include bridge.inc
 .include adc.inc
 
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
+* power-up from zero, so the run starts as a chip does and needs no operating point
+vdd vdd 0 pwl(0 0 20u {vdd})
+vddd vddd 0 pwl(0 0 20u {vddd})
 
 * clock through 1 kOhm, phase 1 while high; the ADC decides 200 us into each phase 2
 vclk clk_src 0 pulse(0 {vddd} 250u 10n 10n {250u-10n} 500u)
@@ -31,7 +32,7 @@ xbridge bp bn 0 step bridge_step dr=0 dstep=4.2
 xchannel vdd 0 vddd bp bn clk d0 d1 d2 d3 d4 d5 d6 d7 vout vmm alpine_gauge
 xadc vout vmm strobe cmp adc_model
 
-.tran 1u 1.25m
+.tran 1u 1.25m uic
 .save v(vout) v(vmm) v(bp) v(bn) v(clk)
 
 * bridge at the end of each amplify phase, output late in the hold that follows

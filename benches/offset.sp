@@ -5,8 +5,9 @@ offset: input-referred output of a balanced bridge, DAC at code 128
 .include bridge.inc
 .include adc.inc
 
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
+* power-up from zero, so the run starts as a chip does and needs no operating point
+vdd vdd 0 pwl(0 0 20u {vdd})
+vddd vddd 0 pwl(0 0 20u {vddd})
 vclk clk_src 0 pulse(0 {vddd} 250u 10n 10n {250u-10n} 500u)
 rclk clk_src clk 1k
 vstrobe strobe 0 pulse(0 {vddd} 200u 10n 10n 10u 500u)
@@ -27,7 +28,7 @@ xbridge bp bn 0 bridge dr=0
 xchannel vdd 0 vddd bp bn clk d0 d1 d2 d3 d4 d5 d6 d7 vout vmm alpine_gauge
 xadc vout vmm strobe cmp adc_model
 
-.tran 1u 750u
+.tran 1u 750u uic
 .save v(vout) v(vmm)
 
 * referred to the input through the nominal gain of 70; a 3% gain error moves this figure by 3% of itself

@@ -5,8 +5,9 @@ settle: held output step of 175 mV into the ADC load
 .include bridge.inc
 .include adc.inc
 
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
+* power-up from zero, so the run starts as a chip does and needs no operating point
+vdd vdd 0 pwl(0 0 20u {vdd})
+vddd vddd 0 pwl(0 0 20u {vddd})
 vclk clk_src 0 pulse(0 {vddd} 250u 10n 10n {250u-10n} 500u)
 rclk clk_src clk 1k
 vstrobe strobe 0 pulse(0 {vddd} 200u 10n 10n 10u 500u)
@@ -28,7 +29,7 @@ xbridge bp bn 0 bridge dr=100
 xchannel vdd 0 vddd bp bn clk d0 d1 d2 d3 d4 d5 d6 d7 vout vmm alpine_gauge
 xadc vout vmm strobe cmp adc_model
 
-.tran 0.1u 760u
+.tran 0.1u 760u uic
 .save v(vout) v(vmm) v(clk)
 
 .control

@@ -89,7 +89,8 @@ def channel_deck():
         f'.include "{ROOT}/spice/gain_stage.spice"', f'.include "{ROOT}/spice/alpine_gauge.spice"',
         f'.include "{ROOT}/benches/bridge.inc"', f'.include "{ROOT}/benches/adc.inc"',
         f'.include "{ROOT}/benches/null_search_cosim.inc"',
-        "vdd vdd 0 {vdd}", "vddd vddd 0 {vddd}",
+        "* power-up from zero, so the run starts as a chip does and needs no operating point",
+        "vdd vdd 0 pwl(0 0 20u {vdd})", "vddd vddd 0 pwl(0 0 20u {vddd})",
         "vclk clk_src 0 pulse(0 {vddd} 250u 10n 10n {250u-10n} 500u)", "rclk clk_src clk 1k",
         "vstrobe strobe 0 pulse(0 {vddd} 200u 10n 10n 10u 500u)",
         "* rst_n falls after time zero, because the logic misses a reset that is low from the start",
@@ -110,7 +111,7 @@ def channel_deck():
         ".save v(vout) v(vmm) v(vddd) v(done) v(range_err) v(after2_v) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
         ".control",
         "stop when v(after2_v) > 0.5",
-        f"tran 1u {stop:g}",
+        f"tran 1u {stop:g} uic",
         "set wr_singlescale",
         "wrdata channel.txt v(vout)-v(vmm) v(vddd) v(done) v(range_err) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
         ".endc", ".end"]) + "\n"
