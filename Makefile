@@ -6,7 +6,7 @@ CONFIG := signoff/alpine_gauge.toml
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl test clean logic-test crossings
+.PHONY: all netlists rtl test clean logic-test crossings sheets
 
 all: netlists rtl
 	signoff sim $(CONFIG) channel --corner tt
@@ -42,6 +42,11 @@ logic-test: rtl
 	@while read -r line; do \
 		grep -qxF "$$line" build/logic/cosim_smoke/cosim_smoke.log || { echo "cosim_smoke: expected $$line"; exit 1; }; \
 	done < tests/cases/null_search_smoke.expected
+
+# the bias and DAC sheets are written by scripts, because their arrays are long
+sheets:
+	python3 tools/sheets/gen_bias.py xschem/bias.sch
+	python3 tools/sheets/gen_dac.py xschem/dac.sch
 
 # what CI runs: the build, the measurement tests, the logic tests and the whole sign-off
 test: netlists rtl

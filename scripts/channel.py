@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import dac_transfer
+
 ROOT = Path(__file__).resolve().parents[1]
 PRESTRAIN_OHM = 47.3
 STEP_OHM = 4.2
@@ -67,19 +69,14 @@ def header_lines():
 
 
 def sweep_deck():
-    lines = ["* DAC sweep over all codes into the pre-strained bridge", *header_lines(),
-             f'.include "{ROOT}/benches/bridge.inc"',
-             "vdd vdd 0 {vdd}", "vddd vddd 0 {vddd}", "vcode code 0 0",
-             "xbias vdd 0 ib_amp ib_sh ib_dac vmm vbr bias",
-             "xamp_load vdd 0 vmm vmm amp_out ib_amp ota",
-             "xsh_load vdd 0 vmm vmm sh_out ib_sh ota",
-             "xdac vdd 0 vddd ib_dac d0 d1 d2 d3 d4 d5 d6 d7 bp bn dac",
-             f"xbridge bp bn 0 bridge dr={PRESTRAIN_OHM}"]
-    for index in range(8):
-        weight = 2 ** index
-        lines.append(f"bd{index} d{index} 0 v={{vddd}}*(floor(v(code)/{weight}+0.5/{weight}) - 2*floor(v(code)/{2 * weight}+0.5/{2 * weight}))")
-    lines += [".dc vcode 0 255 1", ".control", "run", "set wr_singlescale", "wrdata sweep.txt v(bp)-v(bn)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    """The dac bench's own deck with the pre-strained gauge in its bridge."""
+    deck = (ROOT / "benches" / "dac.sp").read_text()
+    for old, new in (("\n.include bridge.inc\n", f'\n.include "{ROOT}/benches/bridge.inc"\n'),
+                     ("\nxbridge bp bn 0 bridge\n", f"\nxbridge bp bn 0 bridge dr={PRESTRAIN_OHM}\n")):
+        if deck.count(old) != 1:
+            raise SystemExit(f"benches/dac.sp no longer has the line {old.strip()!r} that this bench changes")
+        deck = deck.replace(old, new)
+    return "* DAC sweep over all codes into the pre-strained bridge\n" + "\n".join(header_lines()) + "\n" + deck
 
 
 def channel_deck():
@@ -189,7 +186,7 @@ def main(argv=None):
 
     simulate("sweep", sweep_deck(), folder)
     try:
-        target = target_code([(int(round(code)), volts) for code, volts in read_table(folder / "sweep.txt", 2)])
+        target = target_code(list(enumerate(dac_transfer.read_transfer(folder / "dac_transfer.txt"))))
     except ValueError as error:
         raise SystemExit(f"the DAC sweep gave no target: {error}")
 
