@@ -6,7 +6,7 @@ CONFIG := signoff/alpine_gauge.toml
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl test clean logic-test crossings sheets
+.PHONY: all netlists rtl test clean logic-test crossings sheets datasheet
 
 all: netlists rtl
 	signoff sim $(CONFIG) channel --corner tt
@@ -47,6 +47,11 @@ logic-test: rtl
 sheets:
 	python3 tools/sheets/gen_bias.py xschem/bias.sch
 	python3 tools/sheets/gen_dac.py xschem/dac.sch
+
+# datasheet plots from the last signoff run, drawn with matplotlib in a venv of our own
+datasheet:
+	test -x build/venv/bin/python || (python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib)
+	build/venv/bin/python scripts/plot_datasheet.py build/signoff/alpine_gauge/spec doc/img
 
 # what CI runs: the build, the measurement tests, the logic tests and the whole sign-off
 test: netlists rtl

@@ -7,8 +7,9 @@ vdd_bias vdd_b 0 pwl(0 0 50u {vdd})
 vdd_dac vdd_d 0 pwl(0 0 50u {vdd})
 vddd vddd 0 pwl(0 0 50u {vddd})
 
+* The vtick and vcode sources are written by tools/sheets/gen_dac_deck.py.
 * breakpoints every 100 ns for the first 70 us hold the time step small while the supplies ramp.
-* With 1 us steps some mismatch samples stop there with 'timestep too small' (doc/failures/dac-dc-sweep.rst).
+* With 1 us steps some mismatch samples stop there with 'timestep too small' (see the design failure note on the DAC sweep).
 vtick tick 0 pwl(0.0u 0 0.1u 1u 0.2u 0 0.3u 1u 0.4u 0 0.5u 1u 0.6u 0 0.7u 1u 0.8u 0 0.9u 1u
 + 1.0u 0 1.1u 1u 1.2u 0 1.3u 1u 1.4u 0 1.5u 1u 1.6u 0 1.7u 1u 1.8u 0 1.9u 1u
 + 2.0u 0 2.1u 1u 2.2u 0 2.3u 1u 2.4u 0 2.5u 1u 2.6u 0 2.7u 1u 2.8u 0 2.9u 1u

@@ -2,6 +2,9 @@ loop: loop gain of the amplifier and the sample-and-hold in both phases, Middleb
 
 .include bridge.inc
 
+* the bias converges at full supply only with a path to ground on every node, 0.3 pA at 3 V
+.option rshunt=1e13
+
 vdd vdd 0 {vdd}
 
 * the switches held in one phase by quiet sources; phase1 = 1 moves them to phase 1
@@ -105,10 +108,11 @@ meas ac phase_amplify find ph_amplify at=f_amplify
 meas ac phase_sample find ph_sample at=f_sample
 meas ac a0_reset find db_reset at=1
 
-let pm_reset = 180 + phase_reset
-let pm_hold = 180 + phase_hold
-let pm_amplify = 180 + phase_amplify
-let pm_sample = 180 + phase_sample
+* cph can start a turn away at low frequency, so each phase is taken into (-360, 0] first
+let pm_reset = 180 + phase_reset - 360*ceil(phase_reset/360)
+let pm_hold = 180 + phase_hold - 360*ceil(phase_hold/360)
+let pm_amplify = 180 + phase_amplify - 360*ceil(phase_amplify/360)
+let pm_sample = 180 + phase_sample - 360*ceil(phase_sample/360)
 let pm_deg = min(min(pm_reset, pm_hold), min(pm_amplify, pm_sample))
 let ugf_reset_khz = f_reset/1e3
 let ugf_amplify_khz = f_amplify/1e3

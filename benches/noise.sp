@@ -2,6 +2,9 @@ noise: input-referred noise per held sample, an estimate from .noise in the two 
 
 .include bridge.inc
 
+* the bias converges at full supply only with a path to ground on every node, 0.3 pA at 3 V
+.option rshunt=1e13
+
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 

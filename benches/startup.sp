@@ -1,6 +1,6 @@
 * bias start-up after supply ramps of 1 us and 1 ms, loaded as in the channel
 * ib_dac feeds a diode in place of the DAC: with the DAC's series stacks the kit's MOS model stops
-* these ramps with 'timestep too small' (doc/failures/dac-startup-timestep.rst).
+* these ramps with 'timestep too small' (see the design failure note on the DAC at start-up).
 .option rshunt=1e13
 
 * fast ramp

@@ -1,6 +1,17 @@
+"""Write the long PWL sources of benches/dac.sp: the breakpoint tick and the eight code bits."""
 import sys
+
 T_US, T0_US, EDGE_US = 20, 400, 0.01
 lines = []
+
+# breakpoints every 100 ns for the first 70 us
+points = [f"{index / 10:.1f}u {'1u' if index % 2 else '0'}" for index in range(701)]
+rows = [" ".join(points[i:i + 10]) for i in range(0, len(points), 10)]
+lines.append("vtick tick 0 pwl(" + "\n+ ".join(rows) + ")")
+lines.append("rtick tick 0 1k")
+lines.append("")
+
+# code n from 400 us + (n - 0.9) x 20 us
 for k in range(8):
     pts = ['0 0']
     level = 0

@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the run folders of a signoff run at tt: DAC transfer, settling, null search."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import channel  # noqa: E402
+import dac_transfer  # noqa: E402
+
+
+def figure(size=(5.0, 3.2)):
+    fig, axes = plt.subplots(figsize=size, dpi=110)
+    axes.grid(True, alpha=0.3)
+    return fig, axes
+
+
+def dac_plot(folder, out):
+    volts = dac_transfer.read_transfer(folder / "dac_transfer.txt")
+    lsb = (volts[-1] - volts[0]) / 255
+    fig, axes = figure()
+    axes.plot(range(256), [value * 1e3 for value in volts], color="tab:blue")
+    axes.set_xlabel("code")
+    axes.set_ylabel("v(bp) - v(bn) (mV)", color="tab:blue")
+    twin = axes.twinx()
+    twin.plot(range(1, 256), [(volts[code] - volts[code - 1]) / lsb - 1 for code in range(1, 256)], color="tab:red", lw=0.8)
+    twin.set_ylabel("DNL (LSB)", color="tab:red")
+    axes.set_title("nulling DAC into a balanced bridge, tt, schematic")
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def settle_plot(folder, out):
+    rows = channel.read_table(folder / "settle.txt", 3)
+    start = next(time for (time, _, clock), (_, _, before) in zip(rows[1:], rows) if before > 0.6 > clock)
+    picked = [(time, value) for time, value, _ in rows if start - 5e-6 <= time <= start + 30e-6]
+    fig, axes = figure()
+    axes.plot([(time - start) * 1e6 for time, _ in picked], [value * 1e3 for _, value in picked])
+    axes.set_xlabel("time after clk falls (us)")
+    axes.set_ylabel("vout - vmm (mV)")
+    axes.set_title("held output, 2.5 mV at the bridge, tt, schematic")
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def null_plot(folder, out):
+    rows = channel.read_table(folder / "channel.txt", 13)
+    times, codes = [], []
+    for period in range(40):
+        moment = 250e-6 + period * 500e-6 + 400e-6
+        if moment > rows[-1][0]:
+            break
+        row = min(rows, key=lambda row: abs(row[0] - moment))
+        times.append(moment * 1e3)
+        codes.append(channel.code_from_levels(row[5:13], row[2]))
+    fig, axes = figure()
+    axes.step(times, codes, where="post")
+    axes.set_xlabel("time (ms)")
+    axes.set_ylabel("DAC code")
+    axes.set_title("null search on transistors, gauge 47.3 Ohm high, tt")
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="the spec folder of a signoff run, such as build/signoff/alpine_gauge/spec")
+    parser.add_argument("out", help="folder for the PNG files")
+    args = parser.parse_args(argv)
+    run, out = Path(args.run), Path(args.out)
+    dac_plot(run / "dac" / "tt", out / "dac_transfer.png")
+    settle_plot(run / "settle" / "tt_temp_70", out / "settle.png")
+    null_plot(run / "channel" / "tt", out / "null_search.png")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
