@@ -5,25 +5,7 @@ gain: held output step over bridge step, DAC at code 128
 .include bridge.inc
 .include adc.inc
 
-* power-up from zero, so the run starts as a chip does and needs no operating point
-vdd vdd 0 pwl(0 0 20u {vdd})
-vddd vddd 0 pwl(0 0 20u {vddd})
-
-* clock through 1 kOhm, phase 1 while high; the ADC decides 200 us into each phase 2
-vclk clk_src 0 pulse(0 {vddd} 250u 10n 10n {250u-10n} 500u)
-rclk clk_src clk 1k
-vstrobe strobe 0 pulse(0 {vddd} 200u 10n 10n 10u 500u)
-
-* code 128
-rd0 0 d0 1k
-rd1 0 d1 1k
-rd2 0 d2 1k
-rd3 0 d3 1k
-rd4 0 d4 1k
-rd5 0 d5 1k
-rd6 0 d6 1k
-vd7 d7_src 0 {vddd}
-rd7 d7_src d7 1k
+.include harness.inc
 
 * 400 microstrain (4.2 Ohm) between the first and second sample
 vstep step 0 pwl(0 0 600u 0 610u 1)

@@ -5,23 +5,7 @@ settle: held output step of 175 mV into the ADC load
 .include bridge.inc
 .include adc.inc
 
-* power-up from zero, so the run starts as a chip does and needs no operating point
-vdd vdd 0 pwl(0 0 20u {vdd})
-vddd vddd 0 pwl(0 0 20u {vddd})
-vclk clk_src 0 pulse(0 {vddd} 250u 10n 10n {250u-10n} 500u)
-rclk clk_src clk 1k
-vstrobe strobe 0 pulse(0 {vddd} 200u 10n 10n 10u 500u)
-
-* code 128
-rd0 0 d0 1k
-rd1 0 d1 1k
-rd2 0 d2 1k
-rd3 0 d3 1k
-rd4 0 d4 1k
-rd5 0 d5 1k
-rd6 0 d6 1k
-vd7 d7_src 0 {vddd}
-rd7 d7_src d7 1k
+.include harness.inc
 
 * 100 Ohm of gauge error gives 2.5 mV at the bridge and 175 mV held
 xbridge bp bn 0 bridge dr=100
