@@ -1,0 +1,63 @@
+# alpine-gauge
+
+alpine-gauge is the readout channel of one strain gauge for an implantable load logger, on IHP
+SG13G2. A quarter bridge of a 5 kOhm gauge (gauge factor 2.1), driven with 100 uA, is amplified
+by 70 in an offset-cancelled switched-capacitor stage, and a held sample goes to the chip's ADC
+every 500 us. An 8-bit current DAC, set by a successive-approximation search in SystemVerilog,
+nulls the gauge's own offset first. The channel runs from 2.8 to 3.3 V between 0 and 70 C and
+uses only sg13_hv MOS, rppd resistors and MIM capacitors.
+
+```
+ bridge (bench model)                         gain_stage
+   bp ──┬──────────────────────────► ┌──────────────────────────────────┐
+   bn ──┼─┬────────────────────────► │ gain_core: switches, C1 C2, Csh  │──► vout ──► ADC (5 pF,
+        │ │  outa, outb              │ ota (amplifier)  ota (S/H)       │             sign of vout - vmm)
+     ┌──┴─┴──┐  d[7:0] ┌─────────────┐└──────────────────────────────────┘                 │
+     │  dac  │◄───────┤ null_search │◄──────────────────────────────── cmp ──────────────┘
+     └───┬───┘ (vddd) └──────┬──────┘         ▲ p1a p1d p2a p2d
+         │ ib_dac            │ clk 2 kHz   ┌───┴────┐
+     ┌───┴────────────────┐  └────────────► phases │
+     │ bias: ib_amp ib_sh │                └────────┘
+     │ vmm (0.4 vdd), vbr │──► gain_stage
+     └────────────────────┘
+```
+
+During phase 1 (clk high) the amplifier puts 70 times the bridge difference on its output and
+the sample-and-hold tracks it. During phase 2 the amplifier resets and stores its offset, and
+the sample-and-hold turns its capacitor onto its output, so vout holds vmm + 70 (v(bp) - v(bn))
+for the ADC. The switches at the op-amp inputs open on the advanced phases p1a and p2a, and the
+non-inverting inputs carry twins of every switch and capacitor, so switch charge lands equally
+on both inputs. doc/design.rst explains the blocks, and doc/datasheet.rst gives the figures.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+    make          # the whole channel at typical: nulls a pre-strained gauge, prints the code and the held step
+    make test     # what CI runs
+
+`make test` netlists the xschem leaves, compiles the logic, runs the measurement scripts' unit
+tests and the logic's Icarus tests, then runs `signoff run` on each configuration in signoff/
+and prints signoff/pending. `make crossings` runs each block's shortest bench at the crossings
+beyond the locked corners (about 15 minutes) and records the figures in sweeps/crossings.txt.
+
+The project needs signoff, the sign-off command of this workplace, besides ngspice 45 with
+d_cosim and Icarus support, xschem, Icarus Verilog, Yosys and the IHP SG13G2 kit under
+$PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that all that failed stands in signoff/pending.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics: bias, ota, dac, phases, gain_core |
+| spice/ | the levels above: gain_stage, alpine_gauge |
+| rtl/ | null_search |
+| benches/ | ngspice testbenches and the bench models (bridge, ADC, co-simulation wrapper) |
+| scripts/ | measurement scripts run after or around the benches |
+| tests/ | unit tests of the scripts, Icarus tests of the logic, planted faults, test inputs |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| sweeps/ | crossing runs outside CI, with their record |
+| doc/ | design notes, the design review, the datasheet and one note for each design failure |
