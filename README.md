@@ -27,7 +27,7 @@ the sample-and-hold tracks it. During phase 2 the amplifier resets and stores it
 the sample-and-hold turns its capacitor onto its output, so vout holds vmm + 70 (v(bp) - v(bn))
 for the ADC. The switches at the op-amp inputs open on the advanced phases p1a and p2a, and the
 non-inverting inputs carry twins of every switch and capacitor, so switch charge lands equally
-on both inputs. doc/design.rst explains the blocks, and doc/datasheet.rst gives the figures.
+on both inputs. The design notes in doc/ explain the blocks, and the datasheet there gives the figures.
 
 ## Results
 
