@@ -45,6 +45,18 @@ ldc_sinp s_inp vmm 1g
 .control
 set units=degrees
 
+* A loop gain is only worth reading around the switched circuit's own operating point. Where the
+* operating point fails and ngspice's transient fallback leaves vmm or the outputs elsewhere, the
+* bench prints no phase margin, so the row fails rather than report a broken circuit.
+set op_bad = 0
+op
+if abs(v(vmm) - 0.4*v(vdd)) gt 0.02
+  set op_bad = 1
+end
+if abs(v(a_out) - v(vmm)) gt 0.05
+  set op_bad = 1
+end
+
 * phase 2: amplifier in reset, sample-and-hold in hold
 alter vz_amp ac=1
 ac dec 20 1 100meg
@@ -62,6 +74,10 @@ alter iz_sh ac=0
 * phase 1: amplifier amplifying, sample-and-hold sampling
 alterparam phase1=1
 reset
+op
+if abs(v(vmm) - 0.4*v(vdd)) gt 0.02
+  set op_bad = 1
+end
 alter vz_amp ac=1
 ac dec 20 1 100meg
 alter vz_amp ac=0
@@ -74,19 +90,20 @@ alter vz_sh ac=0
 alter iz_sh ac=1
 ac dec 20 1 100meg
 
-* loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(driver)/v(load), Ti = i(driver)/i(load)
+* loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(driver)/v(load), Ti = -i(driver)/i(load)
+* i(vz) runs from the load to the driver, so i(driver) = -i(vz) and i(load) = 1 - i(vz)
 setplot ac8
 let tv_reset = -ac1.v(a_drv)/ac1.v(a_out)
-let ti_reset = -ac2.i(vz_amp)/(-ac2.i(vz_amp) + 1)
+let ti_reset = ac2.i(vz_amp)/(1 - ac2.i(vz_amp))
 let t_reset = (tv_reset*ti_reset - 1)/(tv_reset + ti_reset + 2)
 let tv_hold = -ac3.v(s_drv)/ac3.v(vout)
-let ti_hold = -ac4.i(vz_sh)/(-ac4.i(vz_sh) + 1)
+let ti_hold = ac4.i(vz_sh)/(1 - ac4.i(vz_sh))
 let t_hold = (tv_hold*ti_hold - 1)/(tv_hold + ti_hold + 2)
 let tv_amplify = -ac5.v(a_drv)/ac5.v(a_out)
-let ti_amplify = -ac6.i(vz_amp)/(-ac6.i(vz_amp) + 1)
+let ti_amplify = ac6.i(vz_amp)/(1 - ac6.i(vz_amp))
 let t_amplify = (tv_amplify*ti_amplify - 1)/(tv_amplify + ti_amplify + 2)
 let tv_sample = -ac7.v(s_drv)/ac7.v(vout)
-let ti_sample = -ac8.i(vz_sh)/(-ac8.i(vz_sh) + 1)
+let ti_sample = ac8.i(vz_sh)/(1 - ac8.i(vz_sh))
 let t_sample = (tv_sample*ti_sample - 1)/(tv_sample + ti_sample + 2)
 
 let db_reset = db(t_reset)
@@ -120,6 +137,9 @@ let ugf_sample_khz = f_sample/1e3
 let ugf_hold_khz = f_hold/1e3
 print pm_reset pm_hold pm_amplify pm_sample
 print ugf_reset_khz ugf_amplify_khz ugf_sample_khz ugf_hold_khz
-print pm_deg
+echo op_bad = $op_bad
+if $op_bad eq 0
+  print pm_deg
+end
 .endc
 .end

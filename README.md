@@ -49,7 +49,7 @@ Nothing is drawn yet, so every figure comes from the schematic netlists.
 | model_gain | 1% | not built (pending) |  | model |  |
 | main_tt | 2 codes | 1 code | tt | schematic | CI run of 4cdaf8a |
 | main | 2 codes | 2 codes | ff_hot | schematic | CI run of 4cdaf8a |
-| stability | 45 deg or more | 85.3 deg | tt | schematic | CI run of 4cdaf8a |
+| stability | 45 deg or more | 79.6 deg at tt and ff_hot; ss_cold not measured (pending) | tt | schematic | loop bench rerun after the fix of 2e07c2c |
 | startup | 50 us | 25.6 us | ss_cold | schematic | CI run of 4cdaf8a |
 | logic_bench, logic_null, logic_reset | 0 cases, 2 codes, 0 bits | not built (pending) |  | model |  |
 | flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 | not built (pending) |  |  |  |
