@@ -3,7 +3,7 @@ alpine-gauge datasheet
 
 One strain-gauge readout channel: a quarter bridge amplified by 70, nulled by an 8-bit current
 DAC, and held for the chip's ADC at 2 kHz. Every figure on this page comes from the CI run of
-commit 4cdaf8a (`.ci/run` in a clean clone) on the schematic netlists, with estimated wire loads
+commit 4fb1a4e (`.ci/run` in a clean clone) on the schematic netlists, with estimated wire loads
 and no layout. The noise figure is an estimate from .noise in the two phases.
 
 Operating conditions

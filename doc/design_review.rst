@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by readers who had no part i
 given only the specification and the plan. They worked concrete cases through it by hand and
 reported faults that they could show. A second reading of the plan and the specification later
 added the cases N1 to N4. The table keeps each finding, the fix that the plan took, the test or
-run that covers it, and its status after the CI run of commit 4cdaf8a, on the schematic.
+run that covers it, and its status after the CI run of commit 4fb1a4e, on the schematic.
 
 Findings of the first review
 ----------------------------

@@ -32,31 +32,31 @@ on both inputs. The design notes in doc/ explain the blocks, and the datasheet t
 ## Results
 
 Each figure is the worst over the locked corners (tt: 3.0 V, 37 C; ss_cold: ss, 2.8 V, 0 C, wcs passives;
-ff_hot: ff, 3.3 V, 70 C, bcs passives) from the CI run of commit 4cdaf8a (`.ci/run` in a clean clone,
-SIGNOFF OPEN, 14 minutes on 8 cores). Rows marked own are the project's rows beside the locked ones.
+ff_hot: ff, 3.3 V, 70 C, bcs passives) from the CI run of commit 4fb1a4e (`.ci/run` in a clean clone,
+SIGNOFF OPEN, 15 minutes on 8 cores). Rows marked own are the project's rows beside the locked ones.
 Nothing is drawn yet, so every figure comes from the schematic netlists.
 
 | row | limit | worst figure | corner | netlist | run |
 |---|---|---|---|---|---|
-| gain | 67.9 to 72.1 V/V | 69.61 V/V | ss_cold | schematic | CI run of 4cdaf8a |
-| offset | mean plus 3 sigma within 300 uV | 39.4 uV | tt, 30 mismatch samples | schematic | CI run of 4cdaf8a |
-| noise | 20 uV rms | 18.18 uV rms (.noise estimate) | ff_hot, 70 C | schematic | CI run of 4cdaf8a |
-| noise_stretch (stretch) | 10 uV rms | 18.18 uV rms, missed | ff_hot, 70 C | schematic | CI run of 4cdaf8a |
-| dnl | 0.75 LSB | 0.097 LSB | ff_hot | schematic | CI run of 4cdaf8a |
-| dac_range | 66 Ohm or more | 83.9 Ohm | ss_cold | schematic | CI run of 4cdaf8a |
-| settling | 20 us | 9.81 us | ss_cold, 70 C | schematic | CI run of 4cdaf8a |
-| supply_current | 400 uA | 201.7 uA | tt | schematic | CI run of 4cdaf8a |
+| gain | 67.9 to 72.1 V/V | 69.61 V/V | ss_cold | schematic | CI run of 4fb1a4e |
+| offset | mean plus 3 sigma within 300 uV | 39.4 uV | tt, 30 mismatch samples | schematic | CI run of 4fb1a4e |
+| noise | 20 uV rms | 18.18 uV rms (.noise estimate) | ff_hot, 70 C | schematic | CI run of 4fb1a4e |
+| noise_stretch (stretch) | 10 uV rms | 18.18 uV rms, missed | ff_hot, 70 C | schematic | CI run of 4fb1a4e |
+| dnl | 0.75 LSB | 0.097 LSB | ff_hot | schematic | CI run of 4fb1a4e |
+| dac_range | 66 Ohm or more | 83.9 Ohm | ss_cold | schematic | CI run of 4fb1a4e |
+| settling | 20 us | 9.81 us | ss_cold, 70 C | schematic | CI run of 4fb1a4e |
+| supply_current | 400 uA | 201.7 uA | tt | schematic | CI run of 4fb1a4e |
 | model_gain | 1% | not built (pending) |  | model |  |
-| main_tt | 2 codes | 1 code | tt | schematic | CI run of 4cdaf8a |
-| main | 2 codes | 2 codes | ff_hot | schematic | CI run of 4cdaf8a |
-| stability | 45 deg or more | 79.6 deg at tt and ff_hot; ss_cold not measured (pending) | tt | schematic | loop bench rerun after the fix of 2e07c2c |
-| startup | 50 us | 25.6 us | ss_cold | schematic | CI run of 4cdaf8a |
+| main_tt | 2 codes | 1 code | tt | schematic | CI run of 4fb1a4e |
+| main | 2 codes | 2 codes | ff_hot | schematic | CI run of 4fb1a4e |
+| stability | 45 deg or more | 79.5 deg at tt and ff_hot (from the bench logs); ss_cold not measured, pending | ff_hot | schematic | CI run of 4fb1a4e |
+| startup | 50 us | 25.6 us | ss_cold | schematic | CI run of 4fb1a4e |
 | logic_bench, logic_null, logic_reset | 0 cases, 2 codes, 0 bits | not built (pending) |  | model |  |
 | flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 | not built (pending) |  |  |  |
-| dnl_mismatch (own) | 0.75 LSB | 0.334 LSB | tt, 30 mismatch samples | schematic | CI run of 4cdaf8a |
-| dac_reach_margin (own) | 78 Ohm or more | 83.9 Ohm | ss_cold | schematic | CI run of 4cdaf8a |
-| phase_gap (own) | 200 ns or more | 304.5 ns | ff_hot | schematic | CI run of 4cdaf8a |
-| phase_advance (own) | 100 ns or more | 202.4 ns | ff_hot | schematic | CI run of 4cdaf8a |
+| dnl_mismatch (own) | 0.75 LSB | 0.334 LSB | tt, 30 mismatch samples | schematic | CI run of 4fb1a4e |
+| dac_reach_margin (own) | 78 Ohm or more | 83.9 Ohm | ss_cold | schematic | CI run of 4fb1a4e |
+| phase_gap (own) | 200 ns or more | 304.5 ns | ff_hot | schematic | CI run of 4fb1a4e |
+| phase_advance (own) | 100 ns or more | 202.4 ns | ff_hot | schematic | CI run of 4fb1a4e |
 
 The channel run nulls a gauge 47.3 Ohm high: at tt it ends at code 187 against a target of 186
 and then holds a 400-microstrain step as 7.29 mV at vout. Everything not built or not met is listed in
