@@ -24,4 +24,7 @@ xadc vout vmm strobe cmp adc_model
 .meas tran vout_b avg par('v(vout)-v(vmm)') from=1200u to=1240u
 .meas tran step_mv param='(vout_b - vout_a)*1e3'
 .meas tran gain param='(vout_b - vout_a)/(vin_b - vin_a)'
+
+* systematic input offset of the first held sample, which holds the DAC's code 128 in vin_a
+.meas tran vos_sys_uv param='(vout_a/70 - vin_a)*1e6'
 .end

@@ -57,6 +57,10 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=p2a}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l15 sig_type=std_logic lab=a_out}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {sw3: reset switch inside the loop, Ron under 0.5 k at vmm, ss, 0 C, 2.8 V} 60 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 480 -420 0 0 {name=ca[6:0] model=cap_cmim w=31.5e-6 l=31.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -450 0 0 {name=l133 sig_type=std_logic lab=a_out}
+C {devices/lab_pin.sym} 480 -390 0 0 {name=l134 sig_type=std_logic lab=vss}
+T {Ca: 7 units, 10 pF on a_out, so sw3 opens into a stiff node as sw3' does into vmm's 20 pF} 520 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 120 0 0 {name=sw4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l17 sig_type=std_logic lab=c2_bot}
 C {devices/lab_pin.sym} -20 120 0 0 {name=l18 sig_type=std_logic lab=p1d}
