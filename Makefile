@@ -6,7 +6,9 @@ CONFIG := signoff/alpine_gauge.toml
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl test clean logic-test crossings sheets datasheet
+PYTHON_EXE ?= python3
+
+.PHONY: all netlists rtl layout test clean logic-test crossings sheets datasheet layout-picture
 
 all: netlists rtl
 	signoff sim $(CONFIG) channel --corner tt
@@ -18,6 +20,17 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(dir $@)) $<
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
+
+# gain_core drawn from the kit's PCells; the GDS stays in build/
+layout: build/layout/gain_core.gds
+
+build/layout/gain_core.gds: layout/gain_core.py
+	@mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/gain_core.py $@
+
+# picture of the drawn core for the design notes
+layout-picture: build/layout/gain_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/img/gain_core.png -rd width=700 -r layout/png.py
 
 # nulling logic: the image that d_cosim loads, both testbenches and the co-simulation smoke deck
 rtl: build/rtl/null_search.vvp
@@ -54,7 +67,7 @@ datasheet:
 	build/venv/bin/python scripts/plot_datasheet.py build/signoff/alpine_gauge/spec doc/img
 
 # what CI runs: the build, the measurement tests, the logic tests and the whole sign-off
-test: netlists rtl
+test: netlists rtl layout
 	python3 -m unittest discover -s tests -v
 	$(MAKE) logic-test
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done

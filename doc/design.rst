@@ -35,7 +35,7 @@ gain_core holds every switch and capacitor of the gain stage. C1 is 70 units of 
 |---|---|---|---|
 | sw1 | p1d | C1 bottom to bn | 4/0.45 um nmos |
 | sw2 | p2d | C1 bottom to vbr | 4/0.45 um nmos |
-| sw3 | p2a | a_inn to a_out | 12/0.45 um nmos, under 500 Ohm at ss, 0 C, 2.8 V |
+| sw3 | p2a | a_inn to a_out | 12/0.45 um nmos in two fingers, under 500 Ohm at ss, 0 C, 2.8 V |
 | sw4 | p1d | C2 bottom to a_out | 2/0.45 nmos with 4/0.45 pmos |
 | sw5 | p2d | C2 bottom to vmm | as sw4 |
 | sw6 | p1d | Csh bottom to a_out | as sw4 |
@@ -50,6 +50,50 @@ phases. Charge balance then gives vout = vmm + (C1/C2)(v(bp) - v(bn)) for any vb
 
 The sample-and-hold stores its own op-amp's offset while it tracks (sw7 closed), and turns Csh
 onto its output in hold (sw8), so its offset cancels and its gain is one.
+
+gain_core layout
+----------------
+
+gain_core is drawn by layout/gain_core.py from the kit's PCells (`make layout` writes
+build/layout/gain_core.gds). The switches are one table in the script, a line for each switch
+and its twin with sizes, row, slot and nets, so a change to sw3 or its neighbours is made
+there.
+
+.. image:: img/gain_core.png
+
+The drawn core, from the GDS by `make layout-picture`: the capacitor array at the top, the two
+switch rows and Csh and Csh' below it, and the ports along the bottom edge.
+
+C1, C1', C2 and C2' form one 12 x 12 array of 31.5 um units at a 34 um pitch. C1 takes the
+units where row plus column is even and C1' those where it is odd, so the two share one
+centroid, and each is the mirror image of the other about the array's vertical axis. C2 and
+C2' take the lower two of the four middle units, and the upper two are dummies on vss. A ring of
+4 um MIM strips on vss closes the array. Full-size dummy units there would take the layout past
+the 174,800 um2 of MIM that the kit's recommended rule MIM.gR allows, and the script stops above
+170,000 um2.
+
+Each column of units has two TopMetal2 wires over it (a_inn and a_inp) and two Metal4 wires
+under it (c1_bot and c1d_bot). Below the array they meet TopMetal1 and Metal3 buses. On each
+half the net whose wires end first takes the upper bus, so the buses change places at the axis,
+where each net crosses over its own 34 um bridge. The innermost TopMetal2 wires of a_inn and
+a_inp run on to the bottom edge at x = +9 and -9 um.
+
+The switches sit in two rows below the array, the inverting side at +x and each twin at the
+mirrored place at -x. The amplifier's row has its drains and sources up towards its tracks, and
+the sample-and-hold's row has them down. Between the rows run the phase lines on Metal2, with
+vss on both sides, and a Metal5 plate on vss lies under each input wire where it crosses them.
+Csh and Csh' sit side by side under the rows, with a 4 um dummy strip at each outer edge, and
+the input wires pass between them. Every port is labelled where its wire meets the bottom
+edge, which faces the op-amps and the bridge pins.
+
+The script prints the size and the MIM area, and `signoff run signoff/gain_core.toml` judges
+the DRC.
+
+| quantity | value |
+|---|---|
+| size | 419.7 x 563.1 um |
+| MIM | 155,192 um2, of which 146,204 um2 in C1, C1', C2, C2', Csh and Csh' |
+| DRC, kit deck with recommended rules | no violation |
 
 bias
 ----

@@ -78,7 +78,7 @@ Findings of the first review
      - The MIM area was 0.32 mm2 with spacing and dummies, not 0.2 mm2.
      - moderate
      - Area restated.
-     - The bounding box of the drawn gain_core, pending.
+     - The drawn gain_core is 419.7 x 563.1 um with 155,192 um2 of MIM.
    * - R10
      - The noise sum at ff_hot is about 17 uV, 15% under the limit.
      - moderate

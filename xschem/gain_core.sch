@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} -20 -120 0 0 {name=l10 sig_type=std_logic lab=p2d}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l11 sig_type=std_logic lab=vbr}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {sw2: C1 reset to vbr, same size as sw1} 60 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=sw3 l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=sw3 l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l13 sig_type=std_logic lab=a_inn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=p2a}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l15 sig_type=std_logic lab=a_out}
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 780 -120 0 0 {name=l42 sig_type=std_logic lab=p2d}
 C {devices/lab_pin.sym} 820 -90 0 1 {name=l43 sig_type=std_logic lab=vbr}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {sw2': twin of sw2} 860 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=sw3d l=0.45u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=sw3d l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l45 sig_type=std_logic lab=a_inp}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l46 sig_type=std_logic lab=p2a}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l47 sig_type=std_logic lab=vmm}

@@ -34,7 +34,8 @@ on both inputs. The design notes in doc/ explain the blocks, and the datasheet t
 Each figure is the worst over the locked corners (tt: 3.0 V, 37 C; ss_cold: ss, 2.8 V, 0 C, wcs passives;
 ff_hot: ff, 3.3 V, 70 C, bcs passives) from the CI run of commit 4fb1a4e (`.ci/run` in a clean clone,
 SIGNOFF OPEN, 15 minutes on 8 cores). Rows marked own are the project's rows beside the locked ones.
-Nothing is drawn yet, so every figure comes from the schematic netlists.
+gain_core has been drawn since (layout/gain_core.py), but every figure here is from the schematic
+netlists of that run.
 
 | row | limit | worst figure | corner | netlist | run |
 |---|---|---|---|---|---|
@@ -65,16 +66,17 @@ signoff/pending, which CI prints.
 ## Use
 
     make          # the whole channel at typical: nulls a pre-strained gauge, prints the code and the held step
+    make layout   # draws gain_core into build/layout/gain_core.gds
     make test     # what CI runs
 
-`make test` netlists the xschem leaves, compiles the logic, runs the measurement scripts' unit
-tests and the logic's Icarus tests, then runs `signoff run` on each configuration in signoff/
+`make test` netlists the xschem leaves, compiles the logic, draws gain_core, runs the measurement
+scripts' unit tests and the logic's Icarus tests, then runs `signoff run` on each configuration in signoff/
 and prints signoff/pending. `make crossings` runs each block's shortest bench at the crossings
 beyond the locked corners (about 15 minutes) and records the figures in sweeps/crossings.txt.
 
 The project needs signoff, the sign-off command of this workplace, besides ngspice 45 with
-d_cosim and Icarus support, xschem, Icarus Verilog, Yosys and the IHP SG13G2 kit under
-$PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+d_cosim and Icarus support, xschem, Icarus Verilog, Yosys, KLayout with its Python module
+(`$PYTHON_EXE`) and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that all that failed stands in signoff/pending.
 
 ## Layout of the repository
@@ -84,6 +86,7 @@ SIGNOFF OPEN means that all that failed stands in signoff/pending.
 | xschem/ | leaf schematics: bias, ota, dac, phases, gain_core |
 | spice/ | the levels above: gain_stage, alpine_gauge |
 | rtl/ | null_search |
+| layout/ | the KLayout script that draws gain_core, and the one that draws its picture |
 | benches/ | ngspice testbenches and the bench models (bridge, ADC, co-simulation wrapper) |
 | scripts/ | measurement scripts run after or around the benches |
 | tests/ | unit tests of the scripts, Icarus tests of the logic, planted faults, test inputs |
