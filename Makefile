@@ -79,7 +79,7 @@ test: netlists rtl layout
 CROSSING_BENCHES := startup dac ota phases gain loop
 CROSSING_CORNERS := ss_cold_fastpass ff_cold_slowpass ff_hot_low ss_cold_shift
 crossings: netlists
-	@echo "# make crossings, $$(git describe --always --dirty), schematic netlists" > sweeps/crossings.txt
+	@echo "# make crossings, $$(git describe --always --dirty), gain_core extracted, the other blocks from their schematics" > sweeps/crossings.txt
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		signoff sim sweeps/crossings.toml $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off' >> sweeps/crossings.txt \
 			|| echo "$$bench $$corner: the run failed" >> sweeps/crossings.txt; \

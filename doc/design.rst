@@ -94,6 +94,33 @@ the DRC.
 | size | 419.7 x 563.1 um |
 | MIM | 155,192 um2, of which 146,204 um2 in C1, C1', C2, C2', Csh and Csh' |
 | DRC, kit deck with recommended rules | no violation |
+| LVS | 168 devices and 20 ports match |
+| wiring from Magic's extraction, capacitance only | 5380 fF |
+
+The schematic carries no estimated wire loads any more, and every configuration simulates the
+extracted core. The twin nets come out of the extraction nearly equal. Each figure below is
+the net's wiring capacitance to every other net except its twin.
+
+| net | wiring | twin | wiring |
+|---|---|---|---|
+| a_inn | 579.5 fF | a_inp | 581.3 fF |
+| s_inn | 18.3 fF | s_inp | 18.2 fF |
+| c1_bot | 1243.6 fF | c1d_bot | 1243.7 fF |
+| c2_bot | 76.8 fF | c2d_bot | 76.6 fF |
+| csh_bot | 38.8 fF | cshd_bot | 38.1 fF |
+
+The 1.8 fF between a_inn and a_inp is almost all in their capacitance to vss (337.6 against
+339.5 fF), inside the 4 fF that the offset budget allows. a_inn and a_inp also see 844 fF
+between each other, from neighbouring top plates of the checkerboard and from each TopMetal2
+wire over the plates of the other net. Both inputs stay at vmm in both phases, so this
+capacitance moves almost no charge. a_inn sees 187.1 fF of wiring to c1_bot (2.7 fF a unit) and
+3.4 fF to c2_bot, so C1 and C2 both grow, by 0.18 and 0.23%.
+
+On the extracted core, with bias, ota, dac and phases from their schematics, the gain bench
+gives 69.66 V/V at tt, 69.41 at ss_cold and 69.71 at ff_hot (`signoff run
+signoff/gain_core.toml`). The schematic without wire loads gives 69.59 at ss_cold (`signoff sim
+signoff/alpine_gauge.toml gain --corner ss_cold --schematic`), so the drawn wiring costs 0.25%
+of the gain, inside the 0.5% budgeted for wiring on C2.
 
 bias
 ----

@@ -197,41 +197,3 @@ C {devices/lab_pin.sym} 2540 0 0 0 {name=l106 sig_type=std_logic lab=p2d_b}
 C {devices/lab_pin.sym} 2580 30 0 1 {name=l107 sig_type=std_logic lab=vmm}
 C {devices/lab_pin.sym} 2580 0 0 1 {name=l108 sig_type=std_logic lab=vdd}
 T {sw8': twin of sw8} 2620 -20 0 0 0.2 0.2 {}
-
-T {estimated wire loads, equal on each pair of twin nets} 0 440 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 560 0 0 {name=cw_ainn model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 0 530 0 0 {name=l109 sig_type=std_logic lab=a_inn}
-C {devices/lab_pin.sym} 0 590 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 120 560 0 0 {name=cw_ainp model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 120 530 0 0 {name=l111 sig_type=std_logic lab=a_inp}
-C {devices/lab_pin.sym} 120 590 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 560 0 0 {name=cw_c1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 240 530 0 0 {name=l113 sig_type=std_logic lab=c1_bot}
-C {devices/lab_pin.sym} 240 590 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 360 560 0 0 {name=cw_c1d model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 360 530 0 0 {name=l115 sig_type=std_logic lab=c1d_bot}
-C {devices/lab_pin.sym} 360 590 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 560 0 0 {name=cw_c2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 480 530 0 0 {name=l117 sig_type=std_logic lab=c2_bot}
-C {devices/lab_pin.sym} 480 590 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 560 0 0 {name=cw_c2d model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 600 530 0 0 {name=l119 sig_type=std_logic lab=c2d_bot}
-C {devices/lab_pin.sym} 600 590 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 560 0 0 {name=cw_aout model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 720 530 0 0 {name=l121 sig_type=std_logic lab=a_out}
-C {devices/lab_pin.sym} 720 590 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 560 0 0 {name=cw_sinn model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 840 530 0 0 {name=l123 sig_type=std_logic lab=s_inn}
-C {devices/lab_pin.sym} 840 590 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 560 0 0 {name=cw_sinp model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 960 530 0 0 {name=l125 sig_type=std_logic lab=s_inp}
-C {devices/lab_pin.sym} 960 590 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1080 560 0 0 {name=cw_csh model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1080 530 0 0 {name=l127 sig_type=std_logic lab=csh_bot}
-C {devices/lab_pin.sym} 1080 590 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 560 0 0 {name=cw_cshd model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 530 0 0 {name=l129 sig_type=std_logic lab=cshd_bot}
-C {devices/lab_pin.sym} 1200 590 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 560 0 0 {name=cw_sout model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1320 530 0 0 {name=l131 sig_type=std_logic lab=s_out}
-C {devices/lab_pin.sym} 1320 590 0 0 {name=l132 sig_type=std_logic lab=vss}

@@ -34,8 +34,10 @@ on both inputs. The design notes in doc/ explain the blocks, and the datasheet t
 Each figure is the worst over the locked corners (tt: 3.0 V, 37 C; ss_cold: ss, 2.8 V, 0 C, wcs passives;
 ff_hot: ff, 3.3 V, 70 C, bcs passives) from the CI run of commit 4fb1a4e (`.ci/run` in a clean clone,
 SIGNOFF OPEN, 15 minutes on 8 cores). Rows marked own are the project's rows beside the locked ones.
-gain_core has been drawn since (layout/gain_core.py), but every figure here is from the schematic
-netlists of that run.
+gain_core has been drawn since (layout/gain_core.py), and every configuration now simulates its
+extraction, but every figure here is from the schematic netlists of that run. A whole run of
+signoff/alpine_gauge.toml on the extracted core (62 minutes with two jobs) ended SIGNOFF OPEN
+with the same open rows, with a gain of 69.41 V/V at ss_cold and an offset of 32.6 uV.
 
 | row | limit | worst figure | corner | netlist | run |
 |---|---|---|---|---|---|
