@@ -54,7 +54,8 @@ Findings of the first review
      - moderate
      - The step is gone with R3. The input nets carry equal wire loads and are to be routed as
        mirror images.
-     - Row offset on the schematic, met. On the extracted core when gain_core is drawn (pending).
+     - Row offset on the extracted core, met: 32.6 uV (mean plus 3 sigma, 30 samples at tt) in a
+       whole run of signoff/alpine_gauge.toml with gain_core extracted.
    * - R6
      - A 2 um sw3 passing vmm has about 3 kOhm at ss_cold and 2.8 V, which puts the second
        pole of the reset loop under the crossover (41 degrees).
@@ -78,7 +79,7 @@ Findings of the first review
      - The MIM area was 0.32 mm2 with spacing and dummies, not 0.2 mm2.
      - moderate
      - Area restated.
-     - The bounding box of the drawn gain_core, pending.
+     - The drawn gain_core is 419.7 x 563.1 um with 155,192 um2 of MIM.
    * - R10
      - The noise sum at ff_hot is about 17 uV, 15% under the limit.
      - moderate
