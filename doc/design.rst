@@ -51,6 +51,12 @@ phases. Charge balance then gives vout = vmm + (C1/C2)(v(bp) - v(bn)) for any vb
 The sample-and-hold stores its own op-amp's offset while it tracks (sw7 closed), and turns Csh
 onto its output in hold (sw8), so its offset cancels and its gain is one.
 
+Ca, seven more units (10.4 pF) from a_out to vss, keeps a_out still while sw3 opens. Without it
+sw3's channel charge kicked the bare op-amp output down by about 50 mV during the 0.6 ns fall of
+p2a, and sw3 pulled charge off a_inn as it went, while sw3' opened into vmm's 20 pF and barely
+moved it. That left 27 to 70 uV of input offset over the corners (doc/failures has the note).
+With Ca the two switches open into equally stiff nodes, and the systematic offset is about 1 uV.
+
 gain_core layout
 ----------------
 
@@ -83,7 +89,8 @@ mirrored place at -x. The amplifier's row has its drains and sources up towards 
 the sample-and-hold's row has them down. Between the rows run the phase lines on Metal2, with
 vss on both sides, and a Metal5 plate on vss lies under each input wire where it crosses them.
 Csh and Csh' sit side by side under the rows, with a 4 um dummy strip at each outer edge, and
-the input wires pass between them. Every port is labelled where its wire meets the bottom
+the input wires pass between them. Ca fills the free corner at +x beside the port lanes, three
+columns of units whose bottom plates are joined on Metal5 and tied to the vss tracks beneath. Every port is labelled where its wire meets the bottom
 edge, which faces the op-amps and the bridge pins.
 
 The script prints the size and the MIM area, and `signoff run signoff/gain_core.toml` judges

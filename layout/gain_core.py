@@ -57,6 +57,12 @@ TM2_OFFSET = {"a_inn": -8.0, "a_inp": 8.0, "vss": 0.0}
 M4_OFFSET = {"c1_bot": -10.0, "c1d_bot": 10.0, "c2_bot": -4.0, "c2d_bot": 4.0}
 STRIP = 4.0
 
+# Ca on a_out: seven array units in the free corner beside the port lanes, on the inverting side
+CA_X = (126.25, 160.25, 194.25)
+CA_Y = (19.75, 53.75, 87.75)
+CA_UNITS = [(0, 0), (1, 0), (2, 0), (0, 1), (1, 1), (2, 1), (0, 2)]
+CA_DROP_X = 107.5
+
 # sample-and-hold pair, Csh at +x
 CSH = 51.5
 CSH_GAP = 14.0
@@ -432,6 +438,32 @@ def draw_hold_pair(y_of):
     return joins
 
 
+def draw_ca(vss_ys, a_out_track):
+    unit = pcell("cmim", {"w": "%gu" % UNIT, "l": "%gu" % UNIT})
+    for col, row in CA_UNITS:
+        x, y = CA_X[col], CA_Y[row]
+        place(unit, pya.DCplxTrans(1, 0, False, x - UNIT / 2, y - UNIT / 2))
+        tv2_pair(x, y)
+
+    # bottom plates joined on Metal5 and tied down to the vss tracks that run beneath
+    edge = UNIT / 2 + 0.6
+    rect("Metal5", CA_X[0] - edge, CA_Y[0] - edge, CA_X[-1] + edge, CA_Y[1] + edge)
+    rect("Metal5", CA_X[0] - edge, CA_Y[1], CA_X[0] + edge, CA_Y[2] + edge)
+    for col, row in CA_UNITS:
+        for y in vss_ys:
+            if abs(y - CA_Y[row]) < UNIT / 2 - 2:
+                stack(CA_X[col], y, "Metal2", "Metal5")
+
+    # top plates on TopMetal2, down to the a_out track beside the block
+    y_bus = (CA_Y[0] + CA_Y[1]) / 2
+    for col in range(len(CA_X)):
+        rows = [row for c, row in CA_UNITS if c == col]
+        rect("TopMetal2", CA_X[col] - 1, CA_Y[min(rows)] - 2, CA_X[col] + 1, CA_Y[max(rows)] + 2)
+    rect("TopMetal2", CA_DROP_X - 1, y_bus - 1, CA_X[-1] + 1, y_bus + 1)
+    stack(CA_DROP_X, y_bus, "Metal3", "TopMetal2")
+    drop(CA_DROP_X, y_bus, a_out_track)
+
+
 def main():
     out = sys.argv[1]
 
@@ -467,6 +499,7 @@ def main():
     x_leg = draw_array(y_array, top_buses, bottom_buses, y_switch_top, [t.y for t in vss_tracks])
     for track in vss_tracks:
         track.xs += [-x_leg, x_leg]
+    draw_ca([t.y for t in vss_tracks], nearest_track(hold_tracks, "a_out", 1))
     for net, x in draw_hold_pair({t.net: t.y for t in hold_tracks}):
         nearest_track(hold_tracks, net, 1 if x > 0 else -1).xs.append(x)
 
