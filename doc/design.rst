@@ -54,7 +54,7 @@ onto its output in hold (sw8), so its offset cancels and its gain is one.
 Ca, seven more units (10.4 pF) from a_out to vss, keeps a_out still while sw3 opens. Without it
 sw3's channel charge kicked the bare op-amp output down by about 50 mV during the 0.6 ns fall of
 p2a, and sw3 pulled charge off a_inn as it went, while sw3' opened into vmm's 20 pF and barely
-moved it. That left 27 to 70 uV of input offset over the corners (doc/failures has the note).
+moved it. That left 27 to 70 uV of input offset over the corners (see the design note "Gain stage: systematic offset from sw3 opening into a bare op-amp output").
 With Ca the two switches open into equally stiff nodes, and the systematic offset is about 1 uV.
 
 gain_core layout
