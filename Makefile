@@ -6,7 +6,7 @@ CONFIG := signoff/alpine_gauge.toml
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl test clean logic-test crossings sheets datasheet
+.PHONY: all netlists rtl test clean logic-test middlebrook-test crossings sheets datasheet
 
 all: netlists rtl
 	signoff sim $(CONFIG) channel --corner tt
@@ -43,6 +43,15 @@ logic-test: rtl
 		grep -qxF "$$line" build/logic/cosim_smoke/cosim_smoke.log || { echo "cosim_smoke: expected $$line"; exit 1; }; \
 	done < tests/cases/null_search_smoke.expected
 
+# the loop bench's Middlebrook lines (benches/middlebrook.inc) on a loop of known gain and phase;
+# ngspice's exit code alone would pass a deck whose measures failed, so the figures are checked too
+middlebrook-test:
+	@mkdir -p build/middlebrook
+	printf 'set num_threads=1\n' > build/middlebrook/.spiceinit
+	cd build/middlebrook && ngspice -b ../../tests/cases/middlebrook_loop.sp > middlebrook_loop.log 2>&1 \
+		|| { cat middlebrook_loop.log; echo "middlebrook-test: ngspice failed"; exit 1; }
+	python3 scripts/middlebrook_known.py tests/cases/middlebrook_loop.sp build/middlebrook/middlebrook_loop.log
+
 # the bias and DAC sheets are written by scripts, because their arrays are long
 sheets:
 	python3 tools/sheets/gen_bias.py xschem/bias.sch
@@ -53,9 +62,10 @@ datasheet:
 	test -x build/venv/bin/python || (python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib)
 	build/venv/bin/python scripts/plot_datasheet.py build/signoff/alpine_gauge/spec doc/img
 
-# what CI runs: the build, the measurement tests, the logic tests and the whole sign-off
+# what CI runs: the build, the measurement tests, the Middlebrook lines, the logic tests and the whole sign-off
 test: netlists rtl
 	python3 -m unittest discover -s tests -v
+	$(MAKE) middlebrook-test
 	$(MAKE) logic-test
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 	@echo "signoff/pending:"

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Loop bench: power the loop circuit up from zero, then measure its four loops around the state it reached."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from channel import header_lines, simulate
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def nodesets(text):
+    """The node voltages that ngspice's wrnodev wrote, as (node, volts) pairs in file order."""
+    pairs = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = re.fullmatch(rf"\.ic v\(([^()\s]+)\) = ({NUMBER})\s*", line)
+        if not found:
+            raise ValueError(f"line {number} is not a node voltage: {line!r}")
+        volts = float(found.group(2))
+        if not math.isfinite(volts):
+            raise ValueError(f"line {number}: {found.group(1)} is not a number")
+        pairs.append((found.group(1), volts))
+    if not pairs:
+        raise ValueError("no node voltages")
+    return pairs
+
+
+def figures(log):
+    """Every 'name = number' line of an ngspice log, as (name, text) pairs in log order."""
+    return [(found.group(1), found.group(2)) for found in
+            re.finditer(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", log, re.M)]
+
+
+def deck(name):
+    """A deck from benches/ with signoff's header after its title and its includes made absolute."""
+    title, *lines = (BENCHES / name).read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and (BENCHES / words[1]).is_file():
+            lines[index] = f'.include "{BENCHES / words[1]}"'
+    return "\n".join([title, *header_lines(), *lines]) + "\n"
+
+
+def main(argv=None):
+    argparse.ArgumentParser(description=__doc__).parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise SystemExit(f"{name} is not set: this bench runs under signoff")
+
+    simulate("loop_powerup", deck("loop_powerup.sp"), folder)
+    try:
+        state = nodesets((folder / "loop_powerup.txt").read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"the power-up left no state to start from: {error}")
+    (folder / "loop_nodeset.inc").write_text(
+        "* end of the power-up deck, written by scripts/loop.py\n"
+        + "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in state))
+
+    log = simulate("loop", deck("loop.sp"), folder)
+    printed = figures(log)
+    if not printed:
+        raise SystemExit(f"the loop deck printed no figures; see {folder / 'loop.log'}")
+    for name, value in printed:
+        print(f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
