@@ -31,18 +31,18 @@ Figures
 | DAC DNL, nominal devices | 0.09 LSB | 0.097 LSB | ff_hot |
 | DAC DNL with mismatch, mean plus 3 sigma | 0.33 LSB | | tt |
 | DAC reach each way | 103 Ohm | 83.9 Ohm | ss_cold |
-| worst phase margin of the four loops | 79.6 deg | 79.5 deg, ss_cold not measured | ff_hot |
+| worst phase margin of the four loops | 79.6 deg | 79.55 deg | ff_hot |
 | bias start-up after a 1 us or 1 ms ramp | 20.7 us | 25.6 us | ss_cold |
 | null of a gauge 47.3 Ohm high, distance from the target code | 1 | 2 | ff_hot |
 | held 400-microstrain step after the null | 7.29 mV | | tt |
 
 The crossings beyond the locked corners (slow transistors with fast passives, fast transistors
 with slow passives at 0 C, fast and hot at 2.8 V, and the level shifters at vddd 1.08 V against
-vdd 3.3 V) meet every row that their benches print, with one exception: at 0 C the loop bench
-finds no operating point, at ss_cold as at the two cold crossings, so the stability there is not
-shown. The phase margins come from the loop bench run again after its fix of the current
-injection's sign, with the same netlists. sweeps/crossings.txt
-holds that record. The lowest DAC reach of all, 80.6 Ohm, is at fast transistors with wcs
+vdd 3.3 V) meet every row that their benches print. The phase margins, at the locked corners as
+at the crossings, come from the loop bench run again with `signoff sim` at commit b20a0c0, on the
+same netlists, after its operating point was made to start from a power-up transient. They lie
+between 79.55 deg (ff_hot, and fast and hot at 2.8 V) and 80.24 deg. sweeps/crossings.txt holds
+the record of the crossings. The lowest DAC reach of all, 80.6 Ohm, is at fast transistors with wcs
 passives at 0 C.
 
 Curves

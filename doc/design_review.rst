@@ -46,8 +46,8 @@ Findings of the first review
        crossover.
      - serious
      - C1 and C1' return to vbr, and vmm and vbr come from separate decoupled dividers.
-     - Row stability, with the real bias block inside the loop. 79.6 deg at tt and ff_hot; not
-       measured at ss_cold, where the bench finds no operating point (pending).
+     - Row stability, with the real bias block inside the loop. Met: 79.56 deg at tt,
+       79.67 deg at ss_cold and 79.55 deg at ff_hot (loop bench at b20a0c0).
    * - R5
      - Unmatched capacitance between the two op-amp input nets, times the old common-mode step,
        gave 87 uV from 7.5 fF of wiring on C2.
@@ -60,8 +60,9 @@ Findings of the first review
        pole of the reset loop under the crossover (41 degrees).
      - serious
      - sw3 and sw3' are equal single 12/0.45 um devices, under 500 Ohm at ss_cold.
-     - Row stability, with sw3 and the real capacitors in the loop. The reset loop has 79.6 deg at
-       tt and ff_hot; ss_cold is pending.
+     - Row stability, with sw3 and the real capacitors in the loop. Met: the reset loop is the
+       worst of the four, with 79.55 to 79.67 deg at the locked corners and up to 80.24 deg at
+       the crossings (loop bench at b20a0c0).
    * - R7
      - The fine steps wrapped from 255 to 0 and an out-of-range gauge was not reported.
      - serious

@@ -49,7 +49,7 @@ Nothing is drawn yet, so every figure comes from the schematic netlists.
 | model_gain | 1% | not built (pending) |  | model |  |
 | main_tt | 2 codes | 1 code | tt | schematic | CI run of 4fb1a4e |
 | main | 2 codes | 2 codes | ff_hot | schematic | CI run of 4fb1a4e |
-| stability | 45 deg or more | 79.5 deg at tt and ff_hot (from the bench logs); ss_cold not measured, pending | ff_hot | schematic | CI run of 4fb1a4e |
+| stability | 45 deg or more | 79.55 deg (79.56 at tt, 79.67 at ss_cold) | ff_hot | schematic | signoff sim of the loop bench at b20a0c0 |
 | startup | 50 us | 25.6 us | ss_cold | schematic | CI run of 4fb1a4e |
 | logic_bench, logic_null, logic_reset | 0 cases, 2 codes, 0 bits | not built (pending) |  | model |  |
 | flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 | not built (pending) |  |  |  |
@@ -68,8 +68,9 @@ signoff/pending, which CI prints.
     make test     # what CI runs
 
 `make test` netlists the xschem leaves, compiles the logic, runs the measurement scripts' unit
-tests and the logic's Icarus tests, then runs `signoff run` on each configuration in signoff/
-and prints signoff/pending. `make crossings` runs each block's shortest bench at the crossings
+tests, the loop bench's Middlebrook lines on a loop of known gain and phase, and the logic's
+Icarus tests, then runs `signoff run` on each configuration in signoff/ and prints
+signoff/pending. `make crossings` runs each block's shortest bench at the crossings
 beyond the locked corners (about 15 minutes) and records the figures in sweeps/crossings.txt.
 
 The project needs signoff, the sign-off command of this workplace, besides ngspice 45 with
