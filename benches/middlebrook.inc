@@ -1,11 +1,10 @@
-* Middlebrook's double injection around one loop, shared by the loop bench and its known-answer deck.
-* Before each include the deck sets mb_loop (the suffix of the figures), mb_vz (the series source,
-* + at the load and - at the driver), mb_iz (the current source into the load), mb_drv and mb_load.
-* The figures stay in the plot of the current injection, whose name is left in mb_plot_<mb_loop>.
+* Middlebrook's double injection around one loop, shared by the loop bench and its known-answer deck
 .control
 set units=degrees
 
-* voltage injection, then current injection
+* Before each include the deck names the loop in mb_loop, the series source in mb_vz (+ at the
+* load, - at the driver), the current source into the load in mb_iz, and the nodes in mb_drv and
+* mb_load. The figures stay in the current injection's plot, named in mb_plot_<mb_loop>.
 alter $mb_vz ac=1
 ac dec 20 1 100meg
 alter $mb_vz ac=0
