@@ -6,7 +6,7 @@ CONFIG := signoff/alpine_gauge.toml
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl test clean logic-test crossings sheets datasheet
+.PHONY: all netlists rtl test clean logic-test crossings spread sheets datasheet
 
 all: netlists rtl
 	signoff sim $(CONFIG) channel --corner tt
@@ -72,6 +72,23 @@ crossings: netlists
 			|| echo "$$bench $$corner: the run failed" >> sweeps/crossings.txt; \
 	done; done
 	@cat sweeps/crossings.txt
+
+# the whole channel at pre-strains across the nulling range at the locked corners, outside CI,
+# two runs at a time; every result lands in sweeps/spread.txt, misses and failed runs too
+SPREAD_OHM := -65.3 -61.8 -30.6 -7.9 0.4 18.2 47.3 62.6 65.4
+SPREAD_CORNERS := tt ss_cold ff_hot
+spread: netlists rtl
+	@rm -rf build/spread && mkdir -p build/spread
+	@for corner in $(SPREAD_CORNERS); do for ohm in $(SPREAD_OHM); do echo $$corner $$ohm; done; done | \
+		xargs -P 2 -L 1 sh -c 'start=$$(date +%s); \
+			signoff sim $(CONFIG) channel --corner $$0 -D prestrain=$$1 --out build/spread/$$0_$$1 \
+				> build/spread/$$0_$$1.out 2>&1 || echo "channel $$0 at $$1 Ohm: the run failed" >> build/spread/$$0_$$1.out; \
+			echo "channel $$0 at $$1 Ohm: $$(( $$(date +%s) - start )) s of wall time" >> build/spread/$$0_$$1.out'
+	@echo "# make spread, $$(git describe --always --dirty), schematic netlists, one pre-strain a run" > sweeps/spread.txt
+	@for corner in $(SPREAD_CORNERS); do for ohm in $(SPREAD_OHM); do \
+		grep -v '^Not a sign-off' build/spread/$${corner}_$$ohm.out >> sweeps/spread.txt; \
+	done; done
+	@cat sweeps/spread.txt
 
 clean:
 	rm -rf build

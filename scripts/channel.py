@@ -12,7 +12,6 @@ from pathlib import Path
 import dac_transfer
 
 ROOT = Path(__file__).resolve().parents[1]
-PRESTRAIN_OHM = 47.3
 STEP_OHM = 4.2
 PERIOD = 500e-6
 MAX_PERIODS = 40
@@ -44,6 +43,20 @@ def target_code(transfer):
     return min(values, key=lambda code: abs(values[code]))
 
 
+def null_point(transfer, target):
+    """Where the sweep crosses zero near the target, in codes, taking the average step of the sweep."""
+    values = dict(transfer)
+    step = (values[255] - values[0]) / 255
+    return target - values[target] / step
+
+
+def worst_error(results):
+    """The largest distance from the target code over (final code, target) pairs."""
+    if not results:
+        raise ValueError("no null to judge")
+    return max(abs(code - target) for code, target in results)
+
+
 def read_table(path, columns):
     if not Path(path).is_file():
         raise ValueError(f"{path} is missing")
@@ -68,18 +81,18 @@ def header_lines():
     return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
 
 
-def sweep_deck():
+def sweep_deck(prestrain):
     """The dac bench's own deck with the pre-strained gauge in its bridge."""
     deck = (ROOT / "benches" / "dac.sp").read_text()
     for old, new in (("\n.include bridge.inc\n", f'\n.include "{ROOT}/benches/bridge.inc"\n'),
-                     ("\nxbridge bp bn 0 bridge\n", f"\nxbridge bp bn 0 bridge dr={PRESTRAIN_OHM}\n")):
+                     ("\nxbridge bp bn 0 bridge\n", f"\nxbridge bp bn 0 bridge dr={prestrain:g}\n")):
         if deck.count(old) != 1:
             raise SystemExit(f"benches/dac.sp no longer has the line {old.strip()!r} that this bench changes")
         deck = deck.replace(old, new)
     return "* DAC sweep over all codes into the pre-strained bridge\n" + "\n".join(header_lines()) + "\n" + deck
 
 
-def channel_deck():
+def channel_deck(prestrain, output):
     stop = MAX_PERIODS * PERIOD
     return "\n".join([
         "* whole channel with null_search in the loop", *header_lines(),
@@ -101,7 +114,7 @@ def channel_deck():
         ".model bench_in adc_bridge in_low={vddd/2} in_high={vddd/2}",
         ".model bench_latch d_dff",
         ".model bench_out dac_bridge out_low=0 out_high=1 t_rise=10n t_fall=10n",
-        f"xbridge bp bn 0 step bridge_step dr={PRESTRAIN_OHM} dstep={STEP_OHM}",
+        f"xbridge bp bn 0 step bridge_step dr={prestrain:g} dstep={STEP_OHM}",
         "xchannel vdd 0 vddd bp bn clk d0 d1 d2 d3 d4 d5 d6 d7 vout vmm alpine_gauge",
         "xadc vout vmm strobe cmp adc_model",
         "xlogic vddd 0 clk rst_n start cmp d0 d1 d2 d3 d4 d5 d6 d7 busy done range_err null_search_a",
@@ -110,7 +123,7 @@ def channel_deck():
         "stop when v(after2_v) > 0.5",
         f"tran 1u {stop:g} uic",
         "set wr_singlescale",
-        "wrdata channel.txt v(vout)-v(vmm) v(vddd) v(done) v(range_err) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
+        f"wrdata {output} v(vout)-v(vmm) v(vddd) v(done) v(range_err) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
         ".endc", ".end"]) + "\n"
 
 
@@ -171,8 +184,43 @@ def simulate(name, text, folder):
     return log
 
 
+def finite_ohm(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number of Ohm") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a finite number of Ohm")
+    return value
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--prestrain", type=finite_ohm, nargs="+", required=True, metavar="OHM",
+                        help="gauge error before the step, one run for each value")
+    return parser.parse_args(argv)
+
+
+def null_once(index, prestrain, folder):
+    simulate(f"sweep_{index}", sweep_deck(prestrain), folder)
+    transfer_file = folder / f"dac_transfer_{index}.txt"
+    try:
+        (folder / "dac_transfer.txt").replace(transfer_file)
+        transfer = list(enumerate(dac_transfer.read_transfer(transfer_file)))
+        target = target_code(transfer)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"the DAC sweep at {prestrain:g} Ohm gave no target: {error}")
+
+    simulate(f"channel_{index}", channel_deck(prestrain, f"channel_{index}.txt"), folder)
+    try:
+        result = null_result(read_table(folder / f"channel_{index}.txt", 13))
+    except ValueError as error:
+        raise SystemExit(f"the channel run at {prestrain:g} Ohm did not end in a null and two held samples: {error}")
+    return {"prestrain_ohm": prestrain, "code_target": target, "null_point": null_point(transfer, target), **result}
+
+
 def main(argv=None):
-    argparse.ArgumentParser(description=__doc__).parse_args(argv)
+    prestrains = parse_arguments(argv).prestrain
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
@@ -184,24 +232,19 @@ def main(argv=None):
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
 
-    simulate("sweep", sweep_deck(), folder)
-    try:
-        target = target_code(list(enumerate(dac_transfer.read_transfer(folder / "dac_transfer.txt"))))
-    except ValueError as error:
-        raise SystemExit(f"the DAC sweep gave no target: {error}")
+    runs = [null_once(index, prestrain, folder) for index, prestrain in enumerate(prestrains, 1)]
 
-    simulate("channel", channel_deck(), folder)
-    try:
-        result = null_result(read_table(folder / "channel.txt", 13))
-    except ValueError as error:
-        raise SystemExit(f"the channel run did not end in a null and two held samples: {error}")
-
-    print(f"code_target = {target}")
-    print(f"code_final = {result['code']}")
-    print(f"null_err_codes = {abs(result['code'] - target)}")
-    print(f"range_err = {result['range_err']}")
-    print(f"search_periods = {result['periods']}")
-    print(f"held_step_mv = {result['step_mv']:.4f}")
+    for index, run in enumerate(runs, 1):
+        print(f"prestrain_ohm_{index} = {run['prestrain_ohm']:g}")
+        print(f"null_point_{index} = {run['null_point']:.2f}")
+        print(f"code_target_{index} = {run['code_target']}")
+        print(f"code_final_{index} = {run['code']}")
+        print(f"null_err_codes_{index} = {abs(run['code'] - run['code_target'])}")
+        print(f"range_err_{index} = {run['range_err']}")
+        print(f"search_periods_{index} = {run['periods']}")
+        print(f"held_step_mv_{index} = {run['step_mv']:.4f}")
+    print(f"null_err_codes = {worst_error([(run['code'], run['code_target']) for run in runs])}")
+    print(f"range_err = {max(run['range_err'] for run in runs)}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,10 @@
+import io
 import sys
 import tempfile
 import unittest
+from contextlib import redirect_stderr
 from pathlib import Path
+from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import channel  # noqa: E402
@@ -72,6 +75,59 @@ class Target(unittest.TestCase):
     def test_flat(self):
         with self.assertRaises(ValueError):
             channel.target_code([(code, 0.0) for code in range(256)])
+
+    def test_null_point_between_codes(self):
+        rows = self.transfer(185.7, -20.3e-6)
+        self.assertAlmostEqual(channel.null_point(rows, channel.target_code(rows)), 185.7, places=6)
+        rows = self.transfer(40.2, 20.3e-6)
+        self.assertAlmostEqual(channel.null_point(rows, channel.target_code(rows)), 40.2, places=6)
+
+
+class Worst(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        self.assertEqual(channel.worst_error([(187, 186), (182, 185)]), 3)
+        self.assertEqual(channel.worst_error([(182, 185), (187, 186)]), 3)
+
+    def test_sign_of_the_error_does_not_matter(self):
+        self.assertEqual(channel.worst_error([(100, 102)]), 2)
+        self.assertEqual(channel.worst_error([(102, 100)]), 2)
+
+    def test_exact_null(self):
+        self.assertEqual(channel.worst_error([(186, 186), (185, 185)]), 0)
+
+    def test_no_run(self):
+        with self.assertRaises(ValueError):
+            channel.worst_error([])
+
+
+class Arguments(unittest.TestCase):
+    def test_two_prestrains(self):
+        self.assertEqual(channel.parse_arguments(["--prestrain", "47.3", "46.9"]).prestrain, [47.3, 46.9])
+
+    def test_negative_prestrain(self):
+        self.assertEqual(channel.parse_arguments(["--prestrain", "-65.3"]).prestrain, [-65.3])
+
+    def test_garbled(self):
+        for argv in (["--prestrain", "47,3"], ["--prestrain", "nan"], ["--prestrain", "inf"], ["--prestrain"], []):
+            with self.subTest(argv=argv), self.assertRaises(SystemExit), redirect_stderr(io.StringIO()):
+                channel.parse_arguments(argv)
+
+
+class Decks(unittest.TestCase):
+    def setUp(self):
+        self.environment = mock.patch.dict("os.environ", {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"})
+        self.environment.start()
+        self.addCleanup(self.environment.stop)
+
+    def test_sweep_carries_the_prestrain(self):
+        deck = channel.sweep_deck(-65.3)
+        self.assertIn("\nxbridge bp bn 0 bridge dr=-65.3\n", deck)
+        self.assertNotIn("\nxbridge bp bn 0 bridge\n", deck)
+
+    def test_channel_carries_the_prestrain_and_its_output(self):
+        deck = channel.channel_deck(46.9, "channel_2.txt")
+        self.assertIn("xbridge bp bn 0 step bridge_step dr=46.9 dstep=4.2\n", deck)
+        self.assertIn("\nwrdata channel_2.txt ", deck)
 
 
 class Waveforms(unittest.TestCase):
