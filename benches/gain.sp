@@ -7,14 +7,16 @@ gain: held output step over bridge step, DAC at code 128
 
 .include harness.inc
 
-* 400 microstrain (4.2 Ohm) between the first and second sample
+* 42 Ohm (4000 microstrain, 1.05 mV) between the first and second sample. Each held sample carries
+* up to about 30 uV of numerical error that moves with the time points at the clock edges, so a
+* 400-microstrain step (7.3 mV held) reads the gain only to about 0.4%.
 vstep step 0 pwl(0 0 600u 0 610u 1)
-xbridge bp bn 0 step bridge_step dr=0 dstep=4.2
+xbridge bp bn 0 step bridge_step dr=0 dstep=42
 
 xchannel vdd 0 vddd bp bn clk d0 d1 d2 d3 d4 d5 d6 d7 vout vmm alpine_gauge
 xadc vout vmm strobe cmp adc_model
 
-.tran 1u 1.25m uic
+.tran 1u 1.25m 0 1u uic
 .save v(vout) v(vmm) v(bp) v(bn) v(clk)
 
 * bridge at the end of each amplify phase, output late in the hold that follows

@@ -158,7 +158,7 @@ def average(times, values, start, stop):
 
 
 def null_result(rows):
-    """Final code, range error, search length and held step from the columns of channel.txt."""
+    """Final code, range error, search length and held step from the columns that the channel deck writes."""
     times, output, supply, done, range_err, *levels = map(list, zip(*rows))
     high = supply[-1]
     t_done = first_rise(times, done, high / 2)

@@ -50,7 +50,7 @@ def settle_plot(folder, out):
 
 
 def null_plot(folder, out):
-    rows = channel.read_table(folder / "channel.txt", 13)
+    rows = channel.read_table(folder / "channel_1.txt", 13)
     times, codes = [], []
     for period in range(40):
         moment = 250e-6 + period * 500e-6 + 400e-6
