@@ -88,7 +88,7 @@ test: netlists rtl layout
 # the figures land in sweeps/crossings.txt, misses and failed runs too
 CROSSING_BENCHES := startup dac ota phases gain loop
 CROSSING_CORNERS := ss_cold_fastpass ff_cold_slowpass ff_hot_low ss_cold_shift
-crossings: netlists
+crossings: netlists layout
 	@echo "# make crossings, $$(git describe --always --dirty), gain_core extracted, the other blocks from their schematics" > sweeps/crossings.txt
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 		signoff sim sweeps/crossings.toml $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off' >> sweeps/crossings.txt \
@@ -97,17 +97,18 @@ crossings: netlists
 	@cat sweeps/crossings.txt
 
 # the whole channel at pre-strains across the nulling range at the locked corners, outside CI,
-# two runs at a time; every result lands in sweeps/spread.txt, misses and failed runs too
+# SPREAD_JOBS runs at a time; every result lands in sweeps/spread.txt, misses and failed runs too
 SPREAD_OHM := -65.3 -61.8 -30.6 -7.9 0.4 18.2 47.3 62.6 65.4
 SPREAD_CORNERS := tt ss_cold ff_hot
-spread: netlists rtl
+SPREAD_JOBS ?= 2
+spread: netlists rtl layout
 	@rm -rf build/spread && mkdir -p build/spread
 	@for corner in $(SPREAD_CORNERS); do for ohm in $(SPREAD_OHM); do echo $$corner $$ohm; done; done | \
-		xargs -P 2 -L 1 sh -c 'start=$$(date +%s); \
+		xargs -P $(SPREAD_JOBS) -L 1 sh -c 'start=$$(date +%s); \
 			signoff sim $(CONFIG) channel --corner $$0 -D prestrain=$$1 --out build/spread/$$0_$$1 \
 				> build/spread/$$0_$$1.out 2>&1 || echo "channel $$0 at $$1 Ohm: the run failed" >> build/spread/$$0_$$1.out; \
 			echo "channel $$0 at $$1 Ohm: $$(( $$(date +%s) - start )) s of wall time" >> build/spread/$$0_$$1.out'
-	@echo "# make spread, $$(git describe --always --dirty), schematic netlists, one pre-strain a run" > sweeps/spread.txt
+	@echo "# make spread, $$(git describe --always --dirty), gain_core extracted and the other blocks schematic, one pre-strain a run" > sweeps/spread.txt
 	@for corner in $(SPREAD_CORNERS); do for ohm in $(SPREAD_OHM); do \
 		grep -v '^Not a sign-off' build/spread/$${corner}_$$ohm.out >> sweeps/spread.txt; \
 	done; done
