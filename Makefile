@@ -79,14 +79,17 @@ SPREAD_OHM := -65.3 -61.8 -30.6 -7.9 0.4 18.2 47.3 62.6 65.4
 SPREAD_CORNERS := tt ss_cold ff_hot
 spread: netlists rtl
 	@rm -rf build/spread && mkdir -p build/spread
+	@git describe --always --dirty > build/spread/commit
 	@for corner in $(SPREAD_CORNERS); do for ohm in $(SPREAD_OHM); do echo $$corner $$ohm; done; done | \
 		xargs -P 2 -L 1 sh -c 'start=$$(date +%s); \
 			signoff sim $(CONFIG) channel --corner $$0 -D prestrain=$$1 --out build/spread/$$0_$$1 \
-				> build/spread/$$0_$$1.out 2>&1 || echo "channel $$0 at $$1 Ohm: the run failed" >> build/spread/$$0_$$1.out; \
-			echo "channel $$0 at $$1 Ohm: $$(( $$(date +%s) - start )) s of wall time" >> build/spread/$$0_$$1.out'
-	@echo "# make spread, $$(git describe --always --dirty), schematic netlists, one pre-strain a run" > sweeps/spread.txt
+				> build/spread/$$0_$$1.out 2>&1; status=$$?; \
+			echo "channel $$0 at $$1 Ohm: signoff sim exited with $$status after $$(( $$(date +%s) - start )) s of wall time" \
+				>> build/spread/$$0_$$1.out'
+	@echo "# make spread, $$(cat build/spread/commit), schematic netlists, one pre-strain a run" > sweeps/spread.txt
+	@echo "# row main_tt holds at tt alone, so its lines at the other corners are left out" >> sweeps/spread.txt
 	@for corner in $(SPREAD_CORNERS); do for ohm in $(SPREAD_OHM); do \
-		grep -v '^Not a sign-off' build/spread/$${corner}_$$ohm.out >> sweeps/spread.txt; \
+		grep -v -e '^Not a sign-off' -e '^row main_tt, .* at [a-z_]*_[a-z]*$$' build/spread/$${corner}_$$ohm.out >> sweeps/spread.txt; \
 	done; done
 	@cat sweeps/spread.txt
 

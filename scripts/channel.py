@@ -172,13 +172,19 @@ def null_result(rows):
             "periods": round((t_done - 250e-6) / PERIOD), "step_mv": (after - before) * 1e3}
 
 
+def log_errors(log):
+    """Lines of an ngspice log that void the run, a stopped transient among them."""
+    return [line for line in log.splitlines()
+            if re.match(r"\s*(error|fatal)\b", line, re.I) or re.search(r"timestep too small", line, re.I)]
+
+
 def simulate(name, text, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line]
+    errors = log_errors(log)
     if done.returncode != 0 or errors:
         raise SystemExit(f"ngspice failed on {deck}: {(errors or ['exit code %d' % done.returncode])[0]}")
     return log

@@ -113,6 +113,20 @@ class Arguments(unittest.TestCase):
                 channel.parse_arguments(argv)
 
 
+class Logs(unittest.TestCase):
+    def test_stopped_transient(self):
+        log = "Circuit: * whole channel\ndoAnalyses: TRAN:  Timestep too small; time = 0.00412, timestep = 1.25e-20\nrun simulation(s) aborted\n"
+        self.assertEqual(channel.log_errors(log), ["doAnalyses: TRAN:  Timestep too small; time = 0.00412, timestep = 1.25e-20"])
+
+    def test_error_lines_in_any_case(self):
+        log = "Error: no such vector v(d8)\nnote: fine\nfatal error in d_cosim\n  ERROR (d_cosim): no image\n"
+        self.assertEqual(len(channel.log_errors(log)), 3)
+
+    def test_clean_log(self):
+        log = "Reducing trtol to 1 for xspice 'A' devices\n15: condition met: stop  when v(after2_v) > 0.5\ntran simulation interrupted\n"
+        self.assertEqual(channel.log_errors(log), [])
+
+
 class Decks(unittest.TestCase):
     def setUp(self):
         self.environment = mock.patch.dict("os.environ", {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"})

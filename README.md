@@ -62,15 +62,25 @@ The channel run nulls a gauge 47.3 Ohm high: at tt it ends at code 187 against a
 and then holds a 400-microstrain step as 7.29 mV at vout. Everything not built or not met is listed in
 signoff/pending, which CI prints.
 
+Two benches have changed since that run. The channel bench now also nulls a gauge 46.9 Ohm high,
+half a code from the first at tt, and judges the worse of the two. In signoff sim of commit
+3e8e88e the second ends 2 codes off at tt and ss_cold and 3 codes off at ff_hot, so row main is
+missed there and stands in signoff/pending. The gain bench now steps the gauge by 42 Ohm in place
+of 4.2 Ohm, because the smaller step read the gain only to about 0.4% (design note "Time step of
+the gain bench"). In signoff sim of commit 23580d6 it gives 69.85 V/V at ss_cold, 69.88 at tt and
+69.89 at ff_hot.
+
 ## Use
 
-    make          # the whole channel at typical: nulls a pre-strained gauge, prints the code and the held step
+    make          # the whole channel at typical: nulls two pre-strained gauges, prints the codes and the held steps
     make test     # what CI runs
 
 `make test` netlists the xschem leaves, compiles the logic, runs the measurement scripts' unit
 tests and the logic's Icarus tests, then runs `signoff run` on each configuration in signoff/
 and prints signoff/pending. `make crossings` runs each block's shortest bench at the crossings
 beyond the locked corners (about 15 minutes) and records the figures in sweeps/crossings.txt.
+`make spread` runs the whole channel at nine pre-strains across the nulling range at tt, ss_cold
+and ff_hot, two runs at a time (about 90 minutes), and records every result in sweeps/spread.txt.
 
 The project needs signoff, the sign-off command of this workplace, besides ngspice 45 with
 d_cosim and Icarus support, xschem, Icarus Verilog, Yosys and the IHP SG13G2 kit under
@@ -88,5 +98,5 @@ SIGNOFF OPEN means that all that failed stands in signoff/pending.
 | scripts/ | measurement scripts run after or around the benches |
 | tests/ | unit tests of the scripts, Icarus tests of the logic, planted faults, test inputs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| sweeps/ | crossing runs outside CI, with their record |
+| sweeps/ | crossing and pre-strain runs outside CI, with their records |
 | doc/ | design notes, the design review, the datasheet and one note for each design failure |
