@@ -45,6 +45,15 @@ injection's sign, with the same netlists. sweeps/crossings.txt
 holds that record. The lowest DAC reach of all, 80.6 Ohm, is at fast transistors with wcs
 passives at 0 C.
 
+Two benches changed after that CI run, and their figures above will change with the next one.
+The gain bench now steps the gauge by 42 Ohm, because the 4.2 Ohm step read the gain only to
+about 0.4%. In signoff sim of commit 23580d6 the gain is 69.88 at tt and 69.85 at ss_cold, the
+worst corner, against 69.61 from the smaller step. The channel bench now also nulls a gauge
+46.9 Ohm high and gives the worse of the two nulls. In signoff sim of commit 3e8e88e that is
+2 codes at tt and ss_cold and 3 codes at ff_hot, where the gain stage's input offset of about
+74 uV is not cancelled yet. make spread records the nulls of nine more pre-strains at each
+corner in sweeps/spread.txt.
+
 Curves
 ------
 

@@ -48,11 +48,11 @@ machine, so the run times are wall times and compare only roughly.
 With the 4.2 Ohm step the gain does not converge as the step shrinks. Down to 0.05 us it
 wanders over 0.8% at tt (69.45 to 70.02) and 0.3% at ss_cold, with no trend, and only at
 0.02 us, nine times the run time of 1 us, does it come near the figure of the 42 Ohm step
-below. ff_hot happens to move least. The .tran step
-matters only through the maximum step, which ngspice takes from it when none is given: a 0.1 us
-.tran step with a 1 us maximum gives the 1 us figure, and the other way round gives the 0.1 us
-figure. A tighter reltol does not help. An abstol of 1e-15 was tried too, and its 1 us run was
-stopped unfinished after 23 minutes.
+below. ff_hot happens to move least. The .tran step matters only through the maximum step,
+which ngspice takes from it when none is given: a 0.1 us .tran step with a 1 us maximum gives
+the 1 us figure, and the other way round gives the 0.1 us figure. A tighter reltol does not
+help. An abstol of 1e-15 was tried too, and its 1 us run was stopped unfinished after
+23 minutes.
 
 The measurement windows are not the cause. vout is flat to 0.1 uV in both windows, and a
 trapezoid average over exactly the windows, from the written waveforms, agrees with .meas to
@@ -79,7 +79,7 @@ inside the channel's range of about 115 mV each way.
 | ss_cold | 69.854 | 63 s |
 | ff_hot | 69.891 | 66 s |
 
-These three runs are signoff sim of commit 23580d6 on the schematic. The offset bench reads
+These three runs are signoff sim of the bench of commit 23580d6, on the schematic. The offset bench reads
 one held sample and divides by 70, so the same error is about 0.2 uV of its 300 uV limit and is
 left as it is. The channel bench nulls on the sign of vout, about 1.5 mV a code, and its held
 step is printed but judged by no row.
