@@ -103,14 +103,17 @@ SPREAD_CORNERS := tt ss_cold ff_hot
 SPREAD_JOBS ?= 2
 spread: netlists rtl layout
 	@rm -rf build/spread && mkdir -p build/spread
+	@git describe --always --dirty > build/spread/commit
 	@for corner in $(SPREAD_CORNERS); do for ohm in $(SPREAD_OHM); do echo $$corner $$ohm; done; done | \
 		xargs -P $(SPREAD_JOBS) -L 1 sh -c 'start=$$(date +%s); \
 			signoff sim $(CONFIG) channel --corner $$0 -D prestrain=$$1 --out build/spread/$$0_$$1 \
-				> build/spread/$$0_$$1.out 2>&1 || echo "channel $$0 at $$1 Ohm: the run failed" >> build/spread/$$0_$$1.out; \
-			echo "channel $$0 at $$1 Ohm: $$(( $$(date +%s) - start )) s of wall time" >> build/spread/$$0_$$1.out'
-	@echo "# make spread, $$(git describe --always --dirty), gain_core extracted and the other blocks schematic, one pre-strain a run" > sweeps/spread.txt
+				> build/spread/$$0_$$1.out 2>&1; status=$$?; \
+			echo "channel $$0 at $$1 Ohm: signoff sim exited with $$status after $$(( $$(date +%s) - start )) s of wall time" \
+				>> build/spread/$$0_$$1.out'
+	@echo "# make spread, $$(cat build/spread/commit), gain_core extracted and the other blocks schematic, one pre-strain a run" > sweeps/spread.txt
+	@echo "# row main_tt holds at tt alone, so its lines at the other corners are left out" >> sweeps/spread.txt
 	@for corner in $(SPREAD_CORNERS); do for ohm in $(SPREAD_OHM); do \
-		grep -v '^Not a sign-off' build/spread/$${corner}_$$ohm.out >> sweeps/spread.txt; \
+		grep -v -e '^Not a sign-off' -e '^row main_tt, .* at [a-z_]*_[a-z]*$$' build/spread/$${corner}_$$ohm.out >> sweeps/spread.txt; \
 	done; done
 	@cat sweeps/spread.txt
 
