@@ -23,5 +23,10 @@ With about 2.95 codes at ff_hot, a gauge whose bridge null lies between about 0.
 code above a whole code ends 3 codes off, about 40% of all gauges. At tt the offset leaves 2
 codes at most, but a third code is less than 0.4 code (8 uV) away.
 
-The offset is not cancelled in the circuit yet. Row main stands in signoff/pending with this
-reason, and the misses stay in the channel bench and in sweeps/spread.txt.
+The offset came from sw3 opening into a bare op-amp output, and Ca on a_out removed it (design
+note "Gain stage: systematic offset from sw3 opening into a bare op-amp output"), leaving about
+1 uV at every corner. make spread at commit c1b6efd, with Ca and the extracted gain_core, then
+ended 26 of its 27 runs within one code of the target at all three corners (0 or 1 code, the
+final code never above the target), and the 27th was stopped by ngspice (design note "Channel:
+ngspice stops at the first clock edge of a search"). The channel bench now holds the null to one
+code with the project row main_one_code.
