@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 STEP_OHM = 4.2
 PERIOD = 500e-6
 MAX_PERIODS = 40
+RETRY_MAX_STEP = 0.7e-6
 
 
 def code_from_levels(levels, high):
@@ -92,8 +93,9 @@ def sweep_deck(prestrain):
     return "* DAC sweep over all codes into the pre-strained bridge\n" + "\n".join(header_lines()) + "\n" + deck
 
 
-def channel_deck(prestrain, output):
+def channel_deck(prestrain, output, max_step=None):
     stop = MAX_PERIODS * PERIOD
+    limit = f" 0 {max_step:g}" if max_step else ""
     return "\n".join([
         "* whole channel with null_search in the loop", *header_lines(),
         f'.include "{ROOT}/spice/gain_stage.spice"', f'.include "{ROOT}/spice/alpine_gauge.spice"',
@@ -121,7 +123,7 @@ def channel_deck(prestrain, output):
         ".save v(vout) v(vmm) v(vddd) v(done) v(range_err) v(after2_v) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
         ".control",
         "stop when v(after2_v) > 0.5",
-        f"tran 1u {stop:g} uic",
+        f"tran 1u {stop:g}{limit} uic",
         "set wr_singlescale",
         f"wrdata {output} v(vout)-v(vmm) v(vddd) v(done) v(range_err) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)",
         ".endc", ".end"]) + "\n"
@@ -178,6 +180,14 @@ def log_errors(log):
             if re.match(r"\s*(error|fatal)\b", line, re.I) or re.search(r"timestep too small", line, re.I)]
 
 
+class SimulationFailed(Exception):
+    pass
+
+
+def stopped_by_timestep(message):
+    return bool(re.search(r"timestep too small", message, re.I))
+
+
 def simulate(name, text, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -186,8 +196,25 @@ def simulate(name, text, folder):
     (folder / f"{name}.log").write_text(log)
     errors = log_errors(log)
     if done.returncode != 0 or errors:
-        raise SystemExit(f"ngspice failed on {deck}: {(errors or ['exit code %d' % done.returncode])[0]}")
+        raise SimulationFailed(f"ngspice failed on {deck}: {(errors or ['exit code %d' % done.returncode])[0]}")
     return log
+
+
+def simulate_channel(index, prestrain, folder):
+    """The channel run, and once more on a finer time grid if ngspice stopped it with timestep too small."""
+    output = f"channel_{index}.txt"
+    try:
+        simulate(f"channel_{index}", channel_deck(prestrain, output), folder)
+        return output, 0
+    except SimulationFailed as error:
+        if not stopped_by_timestep(str(error)):
+            raise
+
+    # d_cosim can't abandon a time step, so now and then a clock edge of the search stops ngspice.
+    # The same circuit on another time grid gets past it.
+    output = f"channel_{index}_retry.txt"
+    simulate(f"channel_{index}_retry", channel_deck(prestrain, output, RETRY_MAX_STEP), folder)
+    return output, 1
 
 
 def finite_ohm(text):
@@ -217,12 +244,13 @@ def null_once(index, prestrain, folder):
     except (OSError, ValueError) as error:
         raise SystemExit(f"the DAC sweep at {prestrain:g} Ohm gave no target: {error}")
 
-    simulate(f"channel_{index}", channel_deck(prestrain, f"channel_{index}.txt"), folder)
+    output, retries = simulate_channel(index, prestrain, folder)
     try:
-        result = null_result(read_table(folder / f"channel_{index}.txt", 13))
+        result = null_result(read_table(folder / output, 13))
     except ValueError as error:
         raise SystemExit(f"the channel run at {prestrain:g} Ohm did not end in a null and two held samples: {error}")
-    return {"prestrain_ohm": prestrain, "code_target": target, "null_point": null_point(transfer, target), **result}
+    return {"prestrain_ohm": prestrain, "code_target": target, "null_point": null_point(transfer, target),
+            "retries": retries, **result}
 
 
 def main(argv=None):
@@ -238,7 +266,10 @@ def main(argv=None):
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
 
-    runs = [null_once(index, prestrain, folder) for index, prestrain in enumerate(prestrains, 1)]
+    try:
+        runs = [null_once(index, prestrain, folder) for index, prestrain in enumerate(prestrains, 1)]
+    except SimulationFailed as error:
+        raise SystemExit(str(error))
 
     for index, run in enumerate(runs, 1):
         print(f"prestrain_ohm_{index} = {run['prestrain_ohm']:g}")
@@ -249,6 +280,7 @@ def main(argv=None):
         print(f"range_err_{index} = {run['range_err']}")
         print(f"search_periods_{index} = {run['periods']}")
         print(f"held_step_mv_{index} = {run['step_mv']:.4f}")
+        print(f"retries_{index} = {run['retries']}")
     print(f"null_err_codes = {worst_error([(run['code'], run['code_target']) for run in runs])}")
     print(f"range_err = {max(run['range_err'] for run in runs)}")
 

@@ -144,6 +144,58 @@ class Decks(unittest.TestCase):
         self.assertIn("\nwrdata channel_2.txt ", deck)
 
 
+    def test_channel_keeps_the_default_grid(self):
+        deck = channel.channel_deck(46.9, "channel_2.txt")
+        self.assertIn("\ntran 1u 0.02 uic\n", deck)
+
+    def test_channel_on_a_finer_grid(self):
+        deck = channel.channel_deck(46.9, "channel_2_retry.txt", 0.7e-6)
+        self.assertIn("\ntran 1u 0.02 0 7e-07 uic\n", deck)
+
+
+class Retry(unittest.TestCase):
+    STOP = "ngspice failed on channel_1.sp: doAnalyses: TRAN:  Timestep too small; time = 0.000250003, timestep = 1.25e-18"
+
+    def run_with(self, outcomes):
+        calls = []
+
+        def fake(name, text, folder):
+            calls.append((name, text))
+            outcome = outcomes[len(calls) - 1]
+            if outcome:
+                raise channel.SimulationFailed(outcome)
+            return ""
+
+        with mock.patch.object(channel, "simulate", fake), \
+                mock.patch.dict("os.environ", {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}):
+            result = channel.simulate_channel(1, 47.3, Path("."))
+        return result, calls
+
+    def test_clean_run_is_not_repeated(self):
+        result, calls = self.run_with([None])
+        self.assertEqual(result, ("channel_1.txt", 0))
+        self.assertEqual([name for name, _ in calls], ["channel_1"])
+
+    def test_stopped_run_is_repeated_on_a_finer_grid(self):
+        result, calls = self.run_with([self.STOP, None])
+        self.assertEqual(result, ("channel_1_retry.txt", 1))
+        self.assertEqual([name for name, _ in calls], ["channel_1", "channel_1_retry"])
+        self.assertIn(" 0 7e-07 uic", calls[1][1])
+        self.assertIn("wrdata channel_1_retry.txt ", calls[1][1])
+
+    def test_other_failures_are_not_repeated(self):
+        with self.assertRaises(channel.SimulationFailed):
+            self.run_with(["ngspice failed on channel_1.sp: Error: no such vector v(d8)"])
+
+    def test_second_stop_fails(self):
+        with self.assertRaises(channel.SimulationFailed):
+            self.run_with([self.STOP, self.STOP])
+
+    def test_stop_is_recognised_in_any_case(self):
+        self.assertTrue(channel.stopped_by_timestep("doAnalyses: TRAN:  TIMESTEP TOO SMALL; time = 1e-3"))
+        self.assertFalse(channel.stopped_by_timestep("Error: singular matrix"))
+
+
 class Waveforms(unittest.TestCase):
     def test_average_of_a_ramp(self):
         times = [index * 1e-6 for index in range(101)]
