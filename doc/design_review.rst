@@ -127,3 +127,80 @@ Cases of the second reading
      - Each fine step is decided by a majority of five samples.
      - The Icarus test of null_search nulls 200 targets with 0.87 code rms of seeded noise. The
        logic bench around the model, with the noise figure as seeded noise, is pending.
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut was read as a designer would read it (netlists, bench logs at the three corners,
+the gain bench's waveforms, whole-channel runs at pre-strains it had not run), and the plan for
+the drawn core was worked through by hand by a reader with no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - S1
+     - The loop bench found no operating point at 0 C with wcs passives (ss_cold and two
+       crossings), so the stability row was unmeasured at the worst corner.
+     - serious
+     - The circuit has its operating point there. The bias has a fold near 0.53 V of supply at
+       0 C that source and gmin stepping cannot cross, and a chip crosses it by powering up. The
+       loop bench now powers its circuit up in a transient and starts the operating point from
+       there, with the operating-point check kept.
+     - Row stability at every corner: STATUS_S1
+   * - S2
+     - Systematic input offset of 27, 43 and 70 uV at ss_cold, tt and ff_hot, about 3 codes at
+       ff_hot. sw3 opened into the bare op-amp output, which its own charge kicked down by
+       about 50 mV while sw3 was still on, while sw3' opened into vmm's 20 pF.
+     - serious
+     - Ca, 10.4 pF of MIM from a_out to vss in gain_core, so both reset switches open into stiff
+       nodes.
+     - Project row offset_systematic (within 13 uV at every corner) on the gain bench, project
+       row main_one_code, and a second channel pre-strain 0.4 Ohm from the first: STATUS_S2
+   * - S3
+     - Whole-channel runs at pre-strains never run before ended up to 3 codes off at ff_hot, and
+       one stopped ngspice with "timestep too small" at a clock edge.
+     - serious
+     - The 3 codes were the offset of S2. The stop comes from ngspice's co-simulation model,
+       which cannot abandon a time step, at the clock edge where null_search wakes, and it moves
+       with any change of the time grid. The channel bench repeats such a run once on a finer
+       grid and prints that it did.
+     - make spread (outside CI, sweeps/spread.txt) at nine pre-strains from -65.3 to +65.4 Ohm
+       at three corners: STATUS_S3
+   * - S4
+     - The loop bench's Middlebrook lines had the wrong sign in Ti until a late reading, and no
+       test would have caught it.
+     - moderate
+     - The injections and formulas live in one include that the bench and a deck of known loop
+       gain share.
+     - make middlebrook-test in make test, which fails on a flipped Ti or Tv, a doubled T, a
+       failed measure or a missing figure: STATUS_S4
+   * - S5
+     - The gain bench's figure moved with its time step by 0.2% (69.87 at 1 us, 70.02 at
+       0.1 us).
+     - moderate
+     - The held samples carry about 30 uV of numerical scatter that follows the time points at
+       the clock edges, so a 7.3 mV step reads the gain only to 0.4%. The bench now steps the
+       gauge by 42 Ohm (73 mV held), which reads the same gain within 0.04 from 1 us down to
+       0.1 us at every corner. The design note "Time step of the gain bench" has the table.
+     - Rows gain and offset_systematic, and later model_gain: STATUS_S5
+   * - D1
+     - The kit's recommended rule MIM.gR flags more than 174,800 um2 of MIM. Full-size dummy
+       units around the array would have taken gain_core to about 205,000 um2.
+     - serious
+     - Dummies are 4 um MIM strips on vss, and the layout script prints its MIM total and stops
+       above 170,000 um2. Cc and the reference decoupling must leave MIM or shrink before the
+       ota or the bias is drawn.
+     - DRC of gain_core in signoff/gain_core.toml: STATUS_D1
+   * - D2
+     - The offset target of the first cut was the tt figure of vos_uv, which also holds the
+       DAC's half code at code 128, so a bound on it would pass 24 uV at ff_hot and fail
+       -6 uV at ss_cold.
+     - serious
+     - As S2, the project row reads vout/70 - v(bp,bn) from the gain bench.
+     - As S2: STATUS_D2
