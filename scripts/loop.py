@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from channel import header_lines, simulate
+from channel import SimulationFailed, header_lines, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -56,16 +56,19 @@ def main(argv=None):
         if not os.environ.get(name):
             raise SystemExit(f"{name} is not set: this bench runs under signoff")
 
-    simulate("loop_powerup", deck("loop_powerup.sp"), folder)
     try:
-        state = nodesets((folder / "loop_powerup.txt").read_text())
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"the power-up left no state to start from: {error}")
-    (folder / "loop_nodeset.inc").write_text(
-        "* end of the power-up deck, written by scripts/loop.py\n"
-        + "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in state))
+        simulate("loop_powerup", deck("loop_powerup.sp"), folder)
+        try:
+            state = nodesets((folder / "loop_powerup.txt").read_text())
+        except (OSError, ValueError) as error:
+            raise SystemExit(f"the power-up left no state to start from: {error}")
+        (folder / "loop_nodeset.inc").write_text(
+            "* end of the power-up deck, written by scripts/loop.py\n"
+            + "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in state))
 
-    log = simulate("loop", deck("loop.sp"), folder)
+        log = simulate("loop", deck("loop.sp"), folder)
+    except SimulationFailed as error:
+        raise SystemExit(str(error))
     printed = figures(log)
     if not printed:
         raise SystemExit(f"the loop deck printed no figures; see {folder / 'loop.log'}")
