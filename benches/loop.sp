@@ -1,12 +1,12 @@
 loop: loop gain of the amplifier and the sample-and-hold in both phases, Middlebrook's double injection
 
-.include loop.inc
+.include stage.inc
 
-* The operating point starts from the end of the power-up deck (loop_powerup.sp), which
-* scripts/loop.py turns into nodesets. From zero, ngspice's stepping does not reach the running
+* The operating point starts from the end of the power-up deck (stage_powerup.sp), which
+* scripts/powered.py turns into nodesets. From zero, ngspice's stepping does not reach the running
 * bias at 0 C (design note "Loop bench: a sign in the current injection, and the operating point
 * at 0 C").
-.include loop_nodeset.inc
+.include stage_nodeset.inc
 
 .control
 * A loop gain is only worth reading around the switched circuit's own operating point. Where the

@@ -62,8 +62,9 @@ startup bench brings the bias up at ss_cold in 25.6 us to 4.06 uA with vmm at 1.
 0.233 V (16 to 25 us at the crossings). The circuit is unchanged.
 
 Only the bench lacked the chip's way into its operating point, which is the power-up.
-scripts/loop.py now runs the bench's circuit (benches/loop.inc) from zero with 20 us supply
-ramps for 300 us (benches/loop_powerup.sp), writes the end state with wrnodev, and gives it to
+scripts/powered.py (first written as scripts/loop.py) now runs the bench's circuit
+(benches/stage.inc) from zero with 20 us supply ramps for 300 us (benches/stage_powerup.sp),
+writes the end state with wrnodev, and gives it to
 the measurement deck as nodesets. The power-up runs in phase 2 and leaves the nodes behind the
 1 GH paths where the ramp put them (the sample-and-hold's inputs about 50 mV above vmm). The
 Newton solve moves them to where the DC paths hold them, and it converges at once in both

@@ -10,4 +10,6 @@ whatever state the fallback reached.
 These benches now ramp vdd and vddd from zero in 20 us and start the transient with `uic`, so
 there is no operating point to solve and the bias starts as it does on the chip. The first clock
 edge comes 250 us later. The loop and noise benches still need an operating point, and get it
-with `.option rshunt=1e13`.
+with `.option rshunt=1e13` and nodesets from a power-up (design notes "Loop bench: a sign in the
+current injection, and the operating point at 0 C" and "Noise bench: the operating point at ss
+and 70 C").

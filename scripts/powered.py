@@ -1,5 +1,12 @@
 #!/usr/bin/env python3
-"""Loop bench: power the loop circuit up from zero, then measure its four loops around the state it reached."""
+"""Benches of the held gain stage (loop, noise): power the circuit up from zero, then measure around
+the state that it reached.
+
+ngspice's stepping does not reach the running bias from zero at 0 C, nor in phase 1 at ss with
+70 C (design note "Loop bench: a sign in the current injection, and the operating point at 0 C").
+The power-up deck benches/stage_powerup.sp runs benches/stage.inc from zero; its end state becomes
+the nodesets that the measurement deck includes as stage_nodeset.inc.
+"""
 
 import argparse
 import math
@@ -50,28 +57,33 @@ def deck(name):
 
 
 def main(argv=None):
-    argparse.ArgumentParser(description=__doc__).parse_args(argv)
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("deck", help="the measurement deck in benches/, which includes stage_nodeset.inc")
+    args = parser.parse_args(argv)
+    measure = Path(args.deck).stem
+    if not (BENCHES / f"{measure}.sp").is_file():
+        raise SystemExit(f"no deck benches/{measure}.sp")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             raise SystemExit(f"{name} is not set: this bench runs under signoff")
 
     try:
-        simulate("loop_powerup", deck("loop_powerup.sp"), folder)
+        simulate("stage_powerup", deck("stage_powerup.sp"), folder)
         try:
-            state = nodesets((folder / "loop_powerup.txt").read_text())
+            state = nodesets((folder / "stage_powerup.txt").read_text())
         except (OSError, ValueError) as error:
             raise SystemExit(f"the power-up left no state to start from: {error}")
-        (folder / "loop_nodeset.inc").write_text(
-            "* end of the power-up deck, written by scripts/loop.py\n"
+        (folder / "stage_nodeset.inc").write_text(
+            "* end of the power-up deck, written by scripts/powered.py\n"
             + "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in state))
 
-        log = simulate("loop", deck("loop.sp"), folder)
+        log = simulate(measure, deck(f"{measure}.sp"), folder)
     except SimulationFailed as error:
         raise SystemExit(str(error))
     printed = figures(log)
     if not printed:
-        raise SystemExit(f"the loop deck printed no figures; see {folder / 'loop.log'}")
+        raise SystemExit(f"the {measure} deck printed no figures; see {folder / (measure + '.log')}")
     for name, value in printed:
         print(f"{name} = {value}")
 

@@ -1,4 +1,5 @@
-* loop bench circuit: the gain stage with its bias and DAC, both op-amps opened for injection
+* the held gain stage with its bias and DAC, both op-amps opened for injection; the loop and noise
+* benches run it
 
 .include bridge.inc
 
@@ -6,7 +7,7 @@
 .option rshunt=1e13
 
 * Every source has its DC level for the operating point and a 20 us ramp from zero for the
-* power-up deck, which runs the same circuit.
+* power-up deck (stage_powerup.sp), which runs the same circuit.
 vdd vdd 0 dc {vdd} pwl(0 0 20u {vdd})
 
 * the switches held in one phase by quiet sources; phase1 = 1 moves them to phase 1
