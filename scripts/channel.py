@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 STEP_OHM = 4.2
 PERIOD = 500e-6
 MAX_PERIODS = 40
-RETRY_MAX_STEP = 0.7e-6
+# maximum time steps of the repeats of a run that ngspice stops with timestep too small
+RETRY_MAX_STEPS = (0.7e-6, 0.5e-6)
 
 
 def code_from_levels(levels, high):
@@ -200,21 +201,29 @@ def simulate(name, text, folder):
     return log
 
 
-def simulate_channel(index, prestrain, folder):
-    """The channel run, and once more on a finer time grid if ngspice stopped it with timestep too small."""
-    output = f"channel_{index}.txt"
-    try:
-        simulate(f"channel_{index}", channel_deck(prestrain, output), folder)
-        return output, 0
-    except SimulationFailed as error:
-        if not stopped_by_timestep(str(error)):
-            raise
+def simulate_repeated(name, make_deck, folder):
+    """A transient run, repeated on finer time grids while ngspice stops it with timestep too small.
 
-    # d_cosim can't abandon a time step, so now and then a clock edge of the search stops ngspice.
-    # The same circuit on another time grid gets past it.
-    output = f"channel_{index}_retry.txt"
-    simulate(f"channel_{index}_retry", channel_deck(prestrain, output, RETRY_MAX_STEP), folder)
-    return output, 1
+    make_deck(run, max_step) gives the text of the deck named run; max_step None keeps the deck's own
+    grid. Returns the name of the run that finished, its log, and how many repeats it took.
+    ngspice's Newton iteration now and then fails at a clock edge in runs of the whole channel, and
+    the same circuit on another time grid gets past it (design note "Channel runs: ngspice stops at
+    the first clock edge").
+    """
+    for retries, max_step in enumerate((None, *RETRY_MAX_STEPS)):
+        run = f"{name}_retry{retries}" if retries else name
+        try:
+            return run, simulate(run, make_deck(run, max_step), folder), retries
+        except SimulationFailed as error:
+            if not stopped_by_timestep(str(error)) or retries == len(RETRY_MAX_STEPS):
+                raise
+
+
+def simulate_channel(index, prestrain, folder):
+    """The channel run of one pre-strain, repeated if ngspice stops it; the file it wrote and the repeats."""
+    run, _, retries = simulate_repeated(
+        f"channel_{index}", lambda run, max_step: channel_deck(prestrain, f"{run}.txt", max_step), folder)
+    return f"{run}.txt", retries
 
 
 def finite_ohm(text):

@@ -178,18 +178,29 @@ class Retry(unittest.TestCase):
 
     def test_stopped_run_is_repeated_on_a_finer_grid(self):
         result, calls = self.run_with([self.STOP, None])
-        self.assertEqual(result, ("channel_1_retry.txt", 1))
-        self.assertEqual([name for name, _ in calls], ["channel_1", "channel_1_retry"])
+        self.assertEqual(result, ("channel_1_retry1.txt", 1))
+        self.assertEqual([name for name, _ in calls], ["channel_1", "channel_1_retry1"])
         self.assertIn(" 0 7e-07 uic", calls[1][1])
-        self.assertIn("wrdata channel_1_retry.txt ", calls[1][1])
+        self.assertIn("wrdata channel_1_retry1.txt ", calls[1][1])
+
+    def test_second_stop_is_repeated_on_a_finer_grid_still(self):
+        result, calls = self.run_with([self.STOP, self.STOP, None])
+        self.assertEqual(result, ("channel_1_retry2.txt", 2))
+        self.assertEqual([name for name, _ in calls], ["channel_1", "channel_1_retry1", "channel_1_retry2"])
+        self.assertIn(" 0 5e-07 uic", calls[2][1])
+        self.assertIn("wrdata channel_1_retry2.txt ", calls[2][1])
 
     def test_other_failures_are_not_repeated(self):
         with self.assertRaises(channel.SimulationFailed):
             self.run_with(["ngspice failed on channel_1.sp: Error: no such vector v(d8)"])
 
-    def test_second_stop_fails(self):
+    def test_other_failure_of_a_repeat_is_not_repeated(self):
         with self.assertRaises(channel.SimulationFailed):
-            self.run_with([self.STOP, self.STOP])
+            self.run_with([self.STOP, "ngspice failed on channel_1_retry1.sp: Error: no such vector v(d8)"])
+
+    def test_third_stop_fails(self):
+        with self.assertRaises(channel.SimulationFailed):
+            self.run_with([self.STOP, self.STOP, self.STOP])
 
     def test_stop_is_recognised_in_any_case(self):
         self.assertTrue(channel.stopped_by_timestep("doAnalyses: TRAN:  TIMESTEP TOO SMALL; time = 1e-3"))

@@ -27,6 +27,8 @@ The offset came from sw3 opening into a bare op-amp output, and Ca on a_out remo
 note "Gain stage: systematic offset from sw3 opening into a bare op-amp output"), leaving about
 1 uV at every corner. make spread at commit c1b6efd, with Ca and the extracted gain_core, then
 ended 26 of its 27 runs within one code of the target at all three corners (0 or 1 code, the
-final code never above the target), and the 27th was stopped by ngspice (design note "Channel:
-ngspice stops at the first clock edge of a search"). The channel bench now holds the null to one
-code with the project row main_one_code.
+final code never above the target), and the 27th was stopped by ngspice (design note "Channel
+runs: ngspice stops at the first clock edge"). The channel bench now holds the null to one
+code with the project row main_one_code. make spread at commit 29eea28, in which the channel
+bench repeats a stopped run, ended all 27 runs within one code (12 on the target, 15 one code
+below it, none above).

@@ -1,5 +1,5 @@
-Channel: ngspice stops at the first clock edge of a search
-==========================================================
+Channel runs: ngspice stops at the first clock edge
+===================================================
 
 make spread at commit c1b6efd ran the whole channel at 27 pre-strains. One run, tt at -61.8 Ohm,
 stopped with "Timestep too small; time = 0.000250003, timestep = 1.25e-18: cause unrecorded".
@@ -36,15 +36,75 @@ stop in 24 s, so we varied one thing at a time.
    * - maximum time step of 0.5 us in place of 1 us
      - no
 
-The stop needs null_search to wake at that edge and to drive the analog side, and otherwise it
-comes and goes with details of the time grid. ngspice's d_cosim model, which runs null_search in
-Icarus, is written for co-simulation with no support for abandoning a time step (its source says
-so), while ngspice rejects and repeats steps freely across a fast edge. We did not trace ngspice's
-internals further, but the evidence points there and not at the circuit or the logic, so the fix
-belongs in the bench.
+The stop needed null_search to wake at that edge and to drive the analog side, and otherwise it
+came and went with details of the time grid. At first this was taken for a weakness of
+ngspice's d_cosim model, which runs null_search in Icarus and has no support for abandoning a
+time step (its source says so). The offset bench refuted that (below).
 
-The channel bench now repeats a run that ngspice stops with "timestep too small" once, with the
-same deck and a maximum time step of 0.7 us, and prints retries_N = 1 for that gauge. Any other
-failure, or a second stop, still fails the bench. The stopped deck at -61.8 Ohm, tt, completes
-with a 0.7 us maximum step in 7 minutes and ends on code 50 against a target of 51 (null at
-50.65), one code below as most gauges of the spread end.
+The channel bench repeats a run that ngspice stops with "timestep too small", with the same deck
+and a maximum time step of 0.7 us, and prints retries_N for that gauge. The stopped deck at
+-61.8 Ohm, tt, completes with a 0.7 us maximum step in 7 minutes and ends on code 50 against a
+target of 51 (null at 50.65), one code below as most gauges of the spread end.
+
+make spread at commit 29eea28, with the repeat in the bench, ran all 27 pre-strains to the end
+(sweeps/spread.txt). ngspice stopped the same run, tt at -61.8 Ohm, once more; its repeat ended
+1 code below the target and printed retries_1 = 1. No other run needed a repeat.
+
+The offset bench stops the same way, with no d_cosim
+----------------------------------------------------
+
+In the CI run of commit 399d9c9 the offset bench, the whole channel with the DAC held at code 128
+and no logic, stopped in mismatch sample 24 at tt with the same message at the same instant,
+250.003 us, clk at 0.36 V. Its only event-driven devices are the ADC model's bridges and latch.
+The copy of that deck from the run folder stops in 15 s, so again one thing at a time was varied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change to the stopped offset deck
+     - result
+   * - none
+     - stops at 250.003 us, cause unrecorded
+   * - ADC model left out (no event-driven device at all)
+     - stops at 7.3 us in the power-up, trouble with node d0
+   * - ADC model left out, trtol 1 as ngspice sets it for event-driven devices
+     - stops at 250.003 us, trouble with node clk
+   * - the ADC's comparator reading strobe in place of vout - vmm
+     - stops at 250.003 us, trouble with node clk
+   * - itl4 of 30 and of 100 in place of 10; gear of order 2; gmin 1e-15
+     - stops at 250.003 us
+   * - maximum time step of 0.7 us
+     - stops at 250.003 us
+   * - maximum time step of 0.5 us; trapezoidal integration; vntol 1e-7; chgtol 1e-16
+     - runs, vos_uv -7.2 to -8.3 uV
+   * - reltol 1e-3 in place of 1e-4
+     - stops at 250.554 us
+   * - 1 fF or 20 fF from clk to ground; clk edge of 20 ns; clk through 10 Ohm or 10 kOhm
+     - runs, vos_uv -6.5 to -9.6 uV
+
+Where ngspice names a node, it is clk, which the bench drives through 1 kOhm into the gates of the
+phase generator's input inverter and level shifter, or d0, which drives the gates of the DAC's
+input inverter; both are gates of sg13_hv transistors on the 1.2 V logic supply that are just
+turning on. More Newton iterations do not help, so the iteration does not converge at that point
+at any step, rather than converging slowly. Any small change of the circuit or of the time grid
+moves the run past it. The IHP Open PDK's issue "Convergence issues in transient simulation with
+switched HBT devices" reports a stop of this kind, timestep too small at the clock transitions of
+a switched circuit with a 200 us clock, at a time that depends on the chosen step. d_cosim is not needed for it, and the
+cause inside ngspice's solution of the kit's transistor model at that edge was not found. The
+circuit is not at fault: a change of 1 fF on a node with about 10 fF of gate capacitance does
+not change what the circuit does.
+
+So the fix stays in the benches, and it now serves both benches that run the whole channel
+through its first clock edges many times over (channel at several pre-strains, offset at 30
+mismatch samples): scripts/channel.py repeats a run that ngspice stops with "timestep too small"
+with a maximum time step of 0.7 us and, if that stops too, of 0.5 us, and the bench prints how
+many repeats each run took (retries_N in the channel bench, retries in the offset bench, which
+is now the command scripts/offset.py around benches/offset.sp). Any other failure, or a third
+stop, still fails the bench. In `signoff sim signoff/alpine_gauge.toml offset --corner tt` on the
+working tree with this change, sample 24 stopped at 250.003 us on its own grid and with 0.7 us,
+and ended with 0.5 us at -7.18 uV (retries = 2); the other 29 samples ran without a repeat. The
+offset row reads -11.29 uV (mean plus 3 sigma).
+
+The gain, settling, supply and startup benches also run through clock edges, as plain decks with
+no repeat. They have not stopped at any locked corner, and if one does, its row is not measured
+and the sign-off fails.
