@@ -54,8 +54,9 @@ onto its output in hold (sw8), so its offset cancels and its gain is one.
 Ca, seven more units (10.4 pF) from a_out to vss, keeps a_out still while sw3 opens. Without it
 sw3's channel charge kicked the bare op-amp output down by about 50 mV during the 0.6 ns fall of
 p2a, and sw3 pulled charge off a_inn as it went, while sw3' opened into vmm's 20 pF and barely
-moved it. That left 27 to 70 uV of input offset over the corners (see the design note "Gain stage: systematic offset from sw3 opening into a bare op-amp output").
-With Ca the two switches open into equally stiff nodes, and the systematic offset is about 1 uV.
+moved it. That left 27 to 70 uV of input offset over the corners (design note "Gain stage:
+systematic offset from sw3 opening into a bare op-amp output"). With Ca the two switches open
+into equally stiff nodes, and the systematic offset is about 1 uV.
 
 gain_core layout
 ----------------
@@ -89,24 +90,27 @@ mirrored place at -x. The amplifier's row has its drains and sources up towards 
 the sample-and-hold's row has them down. Between the rows run the phase lines on Metal2, with
 vss on both sides, and a Metal5 plate on vss lies under each input wire where it crosses them.
 Csh and Csh' sit side by side under the rows, with a 4 um dummy strip at each outer edge, and
-the input wires pass between them. Ca fills the free corner at +x beside the port lanes, three
-columns of units whose bottom plates are joined on Metal5 and tied to the vss tracks beneath. Every port is labelled where its wire meets the bottom
-edge, which faces the op-amps and the bridge pins.
+the input wires pass between them. Ca fills the free corner at +x beside the port lanes: seven
+units on a grid of three by three, whose bottom plates are joined on Metal5 and tied to the vss
+tracks beneath. Every port is labelled where its wire meets the bottom edge, which faces the
+op-amps and the bridge pins.
 
 The script prints the size and the MIM area, and `signoff run signoff/gain_core.toml` judges
-the DRC.
+the DRC and the LVS. The size and MIM below are as the script printed them at commit 29eea28;
+DRC, LVS and wiring are from gain_core's sign-off in the CI run of commit 4b32ae6.
 
 | quantity | value |
 |---|---|
-| size | 419.7 x 563.1 um |
-| MIM | 155,192 um2, of which 146,204 um2 in C1, C1', C2, C2', Csh and Csh' |
+| size | 420.4 x 563.1 um (0.237 mm2) |
+| MIM | 162,138 um2: 146,204 um2 in C1, C1', C2, C2', Csh and Csh', 6,946 um2 in Ca, 8,988 um2 in dummy strips |
 | DRC, kit deck with recommended rules | no violation |
-| LVS | 168 devices and 20 ports match |
-| wiring from Magic's extraction, capacitance only | 5380 fF |
+| LVS | 175 devices and 20 ports match |
+| wiring from Magic's extraction, capacitance only | 5441 fF |
 
 The schematic carries no estimated wire loads any more, and every configuration simulates the
 extracted core. The twin nets come out of the extraction nearly equal. Each figure below is
-the net's wiring capacitance to every other net except its twin.
+the net's wiring capacitance to every other net except its twin, summed from the extracted
+netlist that `signoff extract signoff/gain_core.toml` wrote at commit 29eea28.
 
 | net | wiring | twin | wiring |
 |---|---|---|---|
@@ -124,10 +128,10 @@ capacitance moves almost no charge. a_inn sees 187.1 fF of wiring to c1_bot (2.7
 3.4 fF to c2_bot, so C1 and C2 both grow, by 0.18 and 0.23%.
 
 On the extracted core, with bias, ota, dac and phases from their schematics, the gain bench
-gives 69.66 V/V at tt, 69.41 at ss_cold and 69.71 at ff_hot (`signoff run
-signoff/gain_core.toml`). The schematic without wire loads gives 69.59 at ss_cold (`signoff sim
-signoff/alpine_gauge.toml gain --corner ss_cold --schematic`), so the drawn wiring costs 0.25%
-of the gain, inside the 0.5% budgeted for wiring on C2.
+gives 69.75 V/V at tt, 69.80 at ss_cold and 69.75 at ff_hot (gain_core's sign-off in the CI run
+of commit 4b32ae6). The schematic without wire loads gives 69.85 at ss_cold (`signoff sim
+signoff/alpine_gauge.toml gain --corner ss_cold --schematic` at commit 29eea28), so the drawn
+wiring costs 0.07% of the gain there, inside the 0.5% budgeted for wiring on C2.
 
 bias
 ----

@@ -5,10 +5,12 @@ The plan was reviewed before any circuit was drawn, by readers who had no part i
 given only the specification and the plan. They worked concrete cases through it by hand and
 reported faults that they could show. A second reading of the plan and the specification later
 added the cases N1 to N4. The table keeps each finding, the fix that the plan took, the test or
-run that covers it, and its status after the CI run of commit 4fb1a4e, on the schematic.
+run that covers it, and its status after the CI run named in each section.
 
 Findings of the first review
 ----------------------------
+
+Each status in this section and the next is from the CI run of commit 4fb1a4e, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -131,9 +133,11 @@ Cases of the second reading
 Findings of the review of the first cut
 ---------------------------------------
 
-The first cut was read as a designer would read it (netlists, bench logs at the three corners,
-the gain bench's waveforms, whole-channel runs at pre-strains it had not run), and the plan for
-the drawn core was worked through by hand by a reader with no part in it.
+The first cut (the CI run of commit 357c4cb, on the schematic) was read as a designer would read
+it: netlists, bench logs at the three corners, the gain bench's waveforms, and whole-channel runs
+at pre-strains it had not run. The plan for the drawn core and the closing of the corners were
+then worked through by hand calculation. Each status below is from the CI run of commit 4b32ae6,
+with gain_core extracted and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +156,11 @@ the drawn core was worked through by hand by a reader with no part in it.
        0 C that source and gmin stepping cannot cross, and a chip crosses it by powering up. The
        loop bench now powers its circuit up in a transient and starts the operating point from
        there, with the operating-point check kept.
-     - Row stability at every corner: STATUS_S1
+     - Row stability at every corner: met, 79.15 deg at tt and 79.20 deg at ss_cold and ff_hot, with
+       op_bad = 0 at each. make crossings at commit 37028b1 (sweeps/crossings.txt) gives 79.20 to
+       79.88 deg at the four crossings. The noise bench met the same failure at ss and 70 C and
+       starts from the same power-up (design note "Noise bench: the operating point at ss and
+       70 C").
    * - S2
      - Systematic input offset of 27, 43 and 70 uV at ss_cold, tt and ff_hot, about 3 codes at
        ff_hot. sw3 opened into the bare op-amp output, which its own charge kicked down by
@@ -161,17 +169,21 @@ the drawn core was worked through by hand by a reader with no part in it.
      - Ca, 10.4 pF of MIM from a_out to vss in gain_core, so both reset switches open into stiff
        nodes.
      - Project row offset_systematic (within 13 uV at every corner) on the gain bench, project
-       row main_one_code, and a second channel pre-strain 0.4 Ohm from the first: STATUS_S2
+       row main_one_code, and a second channel pre-strain 0.4 Ohm from the first: met, 0.95, 1.14
+       and 2.01 uV at ss_cold, tt and ff_hot; main_one_code 1 code (tt and ff_hot, 0 at ss_cold).
    * - S3
      - Whole-channel runs at pre-strains never run before ended up to 3 codes off at ff_hot, and
        one stopped ngspice with "timestep too small" at a clock edge.
      - serious
-     - The 3 codes were the offset of S2. The stop comes from ngspice's co-simulation model,
-       which cannot abandon a time step, at the clock edge where null_search wakes, and it moves
-       with any change of the time grid. The channel bench repeats such a run once on a finer
-       grid and prints that it did.
+     - The 3 codes were the offset of S2. The stop is a failure of ngspice's Newton iteration at
+       the first clock edge, where clk turns on the gates of the phase generator's input; it
+       also stops the offset bench, which has no co-simulation, and it moves with any change of
+       the time grid. The channel and offset benches repeat such a run on finer grids (0.7 us,
+       then 0.5 us) and print how many repeats it took.
      - make spread (outside CI, sweeps/spread.txt) at nine pre-strains from -65.3 to +65.4 Ohm
-       at three corners: STATUS_S3
+       at three corners: all 27 runs within one code at commit 29eea28
+       (12 on the target, 15 one code below), one of them (tt, -61.8 Ohm) repeated once. In the
+       CI run the channel bench needed no repeat and the offset bench repeated sample 24 twice.
    * - S4
      - The loop bench's Middlebrook lines had the wrong sign in Ti until a late reading, and no
        test would have caught it.
@@ -179,7 +191,8 @@ the drawn core was worked through by hand by a reader with no part in it.
      - The injections and formulas live in one include that the bench and a deck of known loop
        gain share.
      - make middlebrook-test in make test, which fails on a flipped Ti or Tv, a doubled T, a
-       failed measure or a missing figure: STATUS_S4
+       failed measure or a missing figure: met, the known loop reads 38.062 dB, 66.66 kHz
+       and 57.20 deg against 38.062 dB, 66.58 kHz and 57.20 deg.
    * - S5
      - The gain bench's figure moved with its time step by 0.2% (69.87 at 1 us, 70.02 at
        0.1 us).
@@ -188,7 +201,9 @@ the drawn core was worked through by hand by a reader with no part in it.
        the clock edges, so a 7.3 mV step reads the gain only to 0.4%. The bench now steps the
        gauge by 42 Ohm (73 mV held), which reads the same gain within 0.04 from 1 us down to
        0.1 us at every corner. The design note "Time step of the gain bench" has the table.
-     - Rows gain and offset_systematic, and later model_gain: STATUS_S5
+     - Rows gain and offset_systematic, and later model_gain: gain met, 69.75 to 69.80 V/V over the
+       corners at the converged step; offset_systematic as S2; model_gain waits for the model
+       (signoff/pending).
    * - D1
      - The kit's recommended rule MIM.gR flags more than 174,800 um2 of MIM. Full-size dummy
        units around the array would have taken gain_core to about 205,000 um2.
@@ -196,11 +211,14 @@ the drawn core was worked through by hand by a reader with no part in it.
      - Dummies are 4 um MIM strips on vss, and the layout script prints its MIM total and stops
        above 170,000 um2. Cc and the reference decoupling must leave MIM or shrink before the
        ota or the bias is drawn.
-     - DRC of gain_core in signoff/gain_core.toml: STATUS_D1
+     - DRC of gain_core in signoff/gain_core.toml: no violation, with 162,138 um2 of MIM in
+       gain_core. The channel as netlisted holds about 295,100 um2 of MIM (304,100 with gain_core's
+       dummy strips), so Cc and the decoupling must still leave MIM or shrink before the ota or the
+       bias is drawn.
    * - D2
      - The offset target of the first cut was the tt figure of vos_uv, which also holds the
        DAC's half code at code 128, so a bound on it would pass 24 uV at ff_hot and fail
        -6 uV at ss_cold.
      - serious
      - As S2, the project row reads vout/70 - v(bp,bn) from the gain bench.
-     - As S2: STATUS_D2
+     - As S2: met, as S2.

@@ -31,47 +31,57 @@ on both inputs. The design notes in doc/ explain the blocks, and the datasheet t
 
 ## Results
 
-Each figure is the worst over the locked corners (tt: 3.0 V, 37 C; ss_cold: ss, 2.8 V, 0 C, wcs passives;
-ff_hot: ff, 3.3 V, 70 C, bcs passives) from the CI run of commit 4fb1a4e (`.ci/run` in a clean clone,
-SIGNOFF OPEN, 15 minutes on 8 cores). Rows marked own are the project's rows beside the locked ones.
-gain_core has been drawn since (layout/gain_core.py), and every configuration now simulates its
-extraction, but every figure here is from the schematic netlists of that run. A whole run of
-signoff/alpine_gauge.toml on the extracted core (62 minutes with two jobs) ended SIGNOFF OPEN
-with the same open rows, with a gain of 69.41 V/V at ss_cold and an offset of 32.6 uV.
+Each figure is the worst over the locked corners (tt: 3.0 V, 37 C; ss_cold: ss, 2.8 V, 0 C, wcs
+passives; ff_hot: ff, 3.3 V, 70 C, bcs passives) from the CI run of commit 4b32ae6 (`.ci/run` in a
+clean clone with an empty HOME, exit 0 in 1050 s on 8 cores, SIGNOFF OPEN). gain_core is drawn
+(layout/gain_core.py), and every row reads its extraction (capacitance only) with bias, ota, dac and
+phases from their schematics; that is the netlist column's "extracted core". signoff prints "met on
+the schematic" for these rows, because bias, ota, dac and phases have no layout. Rows marked own are
+the project's rows beside the locked ones.
 
 | row | limit | worst figure | corner | netlist | run |
 |---|---|---|---|---|---|
-| gain | 67.9 to 72.1 V/V | 69.61 V/V | ss_cold | schematic | CI run of 4fb1a4e |
-| offset | mean plus 3 sigma within 300 uV | 39.4 uV | tt, 30 mismatch samples | schematic | CI run of 4fb1a4e |
-| noise | 20 uV rms | 18.18 uV rms (.noise estimate) | ff_hot, 70 C | schematic | CI run of 4fb1a4e |
-| noise_stretch (stretch) | 10 uV rms | 18.18 uV rms, missed | ff_hot, 70 C | schematic | CI run of 4fb1a4e |
-| dnl | 0.75 LSB | 0.097 LSB | ff_hot | schematic | CI run of 4fb1a4e |
-| dac_range | 66 Ohm or more | 83.9 Ohm | ss_cold | schematic | CI run of 4fb1a4e |
-| settling | 20 us | 9.81 us | ss_cold, 70 C | schematic | CI run of 4fb1a4e |
-| supply_current | 400 uA | 201.7 uA | tt | schematic | CI run of 4fb1a4e |
+| gain | 67.9 to 72.1 V/V | 69.75 V/V (69.75 to 69.80) | ff_hot | extracted core | CI run of 4b32ae6 |
+| offset | mean plus 3 sigma within 300 uV | -11.3 uV | tt, 30 mismatch samples | extracted core | CI run of 4b32ae6 |
+| noise | 20 uV rms | 17.96 uV rms (.noise estimate) | ff_hot, 70 C | extracted core | CI run of 4b32ae6 |
+| noise_stretch (stretch) | 10 uV rms | 17.96 uV rms, missed | ff_hot, 70 C | extracted core | CI run of 4b32ae6 |
+| dnl | 0.75 LSB | 0.097 LSB | ff_hot | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
+| dac_range | 66 Ohm or more | 83.9 Ohm | ss_cold | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
+| settling | 20 us | 9.83 us | ss_cold, 70 C | extracted core | CI run of 4b32ae6 |
+| supply_current | 400 uA | 201.7 uA | tt | extracted core | CI run of 4b32ae6 |
 | model_gain | 1% | not built (pending) |  | model |  |
-| main_tt | 2 codes | 1 code | tt | schematic | CI run of 4fb1a4e |
-| main | 2 codes | 2 codes | ff_hot | schematic | CI run of 4fb1a4e |
-| stability | 45 deg or more | 79.55 deg (79.56 at tt, 79.67 at ss_cold) | ff_hot | schematic | signoff sim of the loop bench at b20a0c0 |
-| startup | 50 us | 25.6 us | ss_cold | schematic | CI run of 4fb1a4e |
+| main_tt | 2 codes | 1 code | tt | extracted core | CI run of 4b32ae6 |
+| main | 2 codes | 1 code | tt and ff_hot | extracted core | CI run of 4b32ae6 |
+| stability | 45 deg or more | 79.15 deg (79.15 to 79.20) | tt | extracted core | CI run of 4b32ae6 |
+| startup | 50 us | 25.6 us | ss_cold | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
 | logic_bench, logic_null, logic_reset | 0 cases, 2 codes, 0 bits | not built (pending) |  | model |  |
 | flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 | not built (pending) |  |  |  |
-| dnl_mismatch (own) | 0.75 LSB | 0.334 LSB | tt, 30 mismatch samples | schematic | CI run of 4fb1a4e |
-| dac_reach_margin (own) | 78 Ohm or more | 83.9 Ohm | ss_cold | schematic | CI run of 4fb1a4e |
-| phase_gap (own) | 200 ns or more | 304.5 ns | ff_hot | schematic | CI run of 4fb1a4e |
-| phase_advance (own) | 100 ns or more | 202.4 ns | ff_hot | schematic | CI run of 4fb1a4e |
+| dnl_mismatch (own) | 0.75 LSB | 0.334 LSB | tt, 30 mismatch samples | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
+| dac_reach_margin (own) | 78 Ohm or more | 83.9 Ohm | ss_cold | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
+| phase_gap (own) | 200 ns or more | 304.5 ns | ff_hot | extracted core | CI run of 4b32ae6 |
+| phase_advance (own) | 100 ns or more | 202.4 ns | ff_hot | extracted core | CI run of 4b32ae6 |
+| offset_systematic (own) | within 13 uV | 2.01 uV (0.95 at ss_cold, 1.14 at tt) | ff_hot | extracted core | CI run of 4b32ae6 |
+| main_one_code (own) | 1 code | 1 code | tt and ff_hot | extracted core | CI run of 4b32ae6 |
 
-The channel run nulls a gauge 47.3 Ohm high: at tt it ends at code 187 against a target of 186
-and then holds a 400-microstrain step as 7.29 mV at vout. Everything not built or not met is listed in
-signoff/pending, which CI prints.
+The channel bench nulls a gauge 47.3 Ohm high and one 46.9 Ohm high, half a code apart at tt, and
+judges the worse of the two. At tt the two end on codes 185 and 185 against targets of 186 and 185,
+at ss_cold on their targets (199 and 198), and at ff_hot on 174 and 174 against 175 and 174; each
+then holds a 400-microstrain step as 7.27 mV. In mismatch sample 24 of the offset row ngspice
+stopped at the first clock edge on the bench's own time grid and on a 0.7 us grid, and the run on a
+0.5 us grid gave -7.18 uV (design note "Channel runs: ngspice stops at the first clock edge").
+Everything not built or not met is listed in signoff/pending, which CI prints.
 
-Two benches have changed since that run. The channel bench now also nulls a gauge 46.9 Ohm high,
-half a code from the first at tt, and judges the worse of the two. In signoff sim of commit
-3e8e88e the second ends 2 codes off at tt and ss_cold and 3 codes off at ff_hot, so row main is
-missed there and stands in signoff/pending. The gain bench now steps the gauge by 42 Ohm in place
-of 4.2 Ohm, because the smaller step read the gain only to about 0.4% (design note "Time step of
-the gain bench"). In signoff sim of commit 23580d6 it gives 69.85 V/V at ss_cold, 69.88 at tt and
-69.89 at ff_hot.
+gain_core as drawn: size and MIM as layout/gain_core.py prints them at commit 29eea28, the rest
+from gain_core's sign-off (signoff/gain_core.toml) in the same CI run:
+
+| quantity | drawn | plan's estimate |
+|---|---|---|
+| size | 420.4 x 563.1 um (0.237 mm2) | the square array of 12 x 12 units, near 0.42 mm on a side, with the sample-and-hold pair and two switch rows below it |
+| MIM | 162,138 um2 | under 170,000 um2, against 174,800 um2 of the rule MIM.gR |
+| DRC, kit deck with recommended rules | no violation | no violation |
+| LVS | 175 devices and 20 ports match | a match |
+| wiring from the extraction, capacitance only | 5441 fF | the gain budget allows 0.5% for wiring on C2 |
+| gain on the extracted core | 69.75 to 69.80 V/V over the three corners (69.85 at ss_cold on the schematic, signoff sim --schematic at commit 29eea28) | 67.9 to 72.1 V/V |
 
 ## Use
 
@@ -85,7 +95,9 @@ logic's Icarus tests, then runs `signoff run` on each configuration in signoff/ 
 signoff/pending. `make crossings` runs each block's shortest bench at the crossings
 beyond the locked corners (about 15 minutes) and records the figures in sweeps/crossings.txt.
 `make spread` runs the whole channel at nine pre-strains across the nulling range at tt, ss_cold
-and ff_hot, two runs at a time (about 90 minutes), and records every result in sweeps/spread.txt.
+and ff_hot, SPREAD_JOBS runs at a time (2 unless set; each run takes about 5 to 6 minutes), and
+records every result in sweeps/spread.txt. At commit 29eea28 all 27 runs ended within one code
+of the target, 12 on it and 15 one code below.
 
 The project needs signoff, the sign-off command of this workplace, besides ngspice 45 with
 d_cosim and Icarus support, xschem, Icarus Verilog, Yosys, KLayout with its Python module
