@@ -13,17 +13,9 @@ loop: loop gain of the amplifier and the sample-and-hold in both phases, Middleb
 * operating point fails and ngspice's transient fallback leaves vmm or the outputs elsewhere, the
 * bench prints no phase margin, so the row fails rather than report a broken circuit.
 set op_bad = 0
-op
-if abs(v(vmm) - 0.4*v(vdd)) gt 0.02
-  set op_bad = 1
-end
-if abs(v(a_out) - v(vmm)) gt 0.05
-  set op_bad = 1
-end
-if abs(v(vout) - v(vmm)) gt 0.05
-  set op_bad = 1
-end
-
+.endc
+.include stage_op.inc
+.control
 * phase 2: amplifier in reset, sample-and-hold in hold
 set mb_loop = reset mb_vz = vz_amp mb_iz = iz_amp mb_drv = a_drv mb_load = a_out
 .endc
@@ -37,16 +29,9 @@ set mb_loop = hold mb_vz = vz_sh mb_iz = iz_sh mb_drv = s_drv mb_load = vout
 * phase 1: amplifier amplifying, sample-and-hold sampling
 alterparam phase1=1
 reset
-op
-if abs(v(vmm) - 0.4*v(vdd)) gt 0.02
-  set op_bad = 1
-end
-if abs(v(a_out) - v(vmm)) gt 0.05
-  set op_bad = 1
-end
-if abs(v(vout) - v(vmm)) gt 0.05
-  set op_bad = 1
-end
+.endc
+.include stage_op.inc
+.control
 set mb_loop = amplify mb_vz = vz_amp mb_iz = iz_amp mb_drv = a_drv mb_load = a_out
 .endc
 .include middlebrook.inc

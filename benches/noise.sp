@@ -22,17 +22,9 @@ bq_sh q_sh 0 v=v(xcore.csh_bot) - v(s_inn) + v(s_inp) - v(xcore.cshd_bot)
 * operating point lands elsewhere, the bench prints no figure, so the row fails rather than
 * report a broken circuit.
 set op_bad = 0
-op
-if abs(v(vmm) - 0.4*v(vdd)) gt 0.02
-  set op_bad = 1
-end
-if abs(v(a_out) - v(vmm)) gt 0.05
-  set op_bad = 1
-end
-if abs(v(vout) - v(vmm)) gt 0.05
-  set op_bad = 1
-end
-
+.endc
+.include stage_op.inc
+.control
 * phase 2: charge on the amplifier's inputs, and the held output as the ADC sees it
 noise v(q_amp) ibridge dec 20 1k 1g
 noise v(vout,vmm) ibridge dec 20 1k 1g
@@ -40,16 +32,9 @@ noise v(vout,vmm) ibridge dec 20 1k 1g
 * phase 1: charge on the sample-and-hold's inputs
 alterparam phase1=1
 reset
-op
-if abs(v(vmm) - 0.4*v(vdd)) gt 0.02
-  set op_bad = 1
-end
-if abs(v(a_out) - v(vmm)) gt 0.05
-  set op_bad = 1
-end
-if abs(v(vout) - v(vmm)) gt 0.05
-  set op_bad = 1
-end
+.endc
+.include stage_op.inc
+.control
 noise v(q_sh) ibridge dec 20 1k 1g
 ac lin 1 100 100
 let gain_ac = mag(v(a_out))/mag(v(bp)-v(bn))

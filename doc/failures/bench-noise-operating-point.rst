@@ -31,6 +31,13 @@ noise deck checks the operating point of both phases as the loop deck does (vmm 
 brings the bias up at ss and 70 C, and the Newton solve from its end state converges at once in
 both phases, with no stepping. The circuit is unchanged.
 
+Where ngspice's stepping lands depends on what ran before it. With the checking op in front of
+each phase's noise analyses and the nodesets left empty, the new deck reached the running state
+at ss_cold and 70 C on both the extracted and the schematic core (one trial each, 16.93 uV), while
+the old deck and the copy with a bare op did not. The nodesets stay, so that the operating point
+does not hang on that path; the checks (now benches/stage_op.inc, shared with the loop bench)
+are what would catch a wrong landing.
+
 Figures from `signoff sim signoff/alpine_gauge.toml noise --corner C --at temp=70` on the working
 tree after this change (gain_core extracted, the other blocks schematic):
 
