@@ -3,9 +3,9 @@ noise: input-referred noise per held sample, an estimate from .noise in the two 
 .include stage.inc
 
 * The operating point starts from the end of the power-up deck (stage_powerup.sp), which
-* scripts/powered.py turns into nodesets. From zero, ngspice's stepping lands phase 1 at ss with
-* 70 C in a state that is not the circuit's, or fails there (design note "Noise bench: the
-* operating point of phase 1 at ss and 70 C").
+* scripts/powered.py turns into nodesets. From zero, ngspice's stepping landed an earlier form of
+* this deck at ss and 70 C in a state that is not the circuit's, or failed there (design note
+* "Noise bench: the operating point at ss and 70 C").
 .include stage_nodeset.inc
 
 * the noise input: 1 uA into the bridge's positive node, 2.5 mV across the bridge's 2.5 kOhm

@@ -2,8 +2,9 @@
 """Benches of the held gain stage (loop, noise): power the circuit up from zero, then measure around
 the state that it reached.
 
-ngspice's stepping does not reach the running bias from zero at 0 C, nor in phase 1 at ss with
-70 C (design note "Loop bench: a sign in the current injection, and the operating point at 0 C").
+From zero, ngspice's stepping did not reach the running bias at 0 C in the loop bench, nor at ss
+and 70 C in the noise bench (design notes "Loop bench: a sign in the current injection, and the
+operating point at 0 C" and "Noise bench: the operating point at ss and 70 C").
 The power-up deck benches/stage_powerup.sp runs benches/stage.inc from zero; its end state becomes
 the nodesets that the measurement deck includes as stage_nodeset.inc.
 """
