@@ -79,6 +79,13 @@ def read_table(path, columns):
     return rows
 
 
+def require_signoff():
+    """A bench of whole decks runs under signoff, which names the header and the netlist it includes."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise SystemExit(f"{name} is not set: this bench runs under signoff")
+
+
 def header_lines():
     return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
 
@@ -265,9 +272,7 @@ def null_once(index, prestrain, folder):
 def main(argv=None):
     prestrains = parse_arguments(argv).prestrain
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(name):
-            raise SystemExit(f"{name} is not set: this bench runs under signoff")
+    require_signoff()
     vvp = ROOT / "build" / "rtl" / "null_search.vvp"
     if not vvp.is_file():
         raise SystemExit(f"{vvp} is missing: run make rtl")

@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from channel import SimulationFailed, simulate_repeated
+from channel import SimulationFailed, require_signoff, simulate_repeated
 from powered import deck, figures
 
 TRAN = ".tran 1u 750u uic"
@@ -26,9 +26,7 @@ def offset_deck(max_step=None):
 def main(argv=None):
     argparse.ArgumentParser(description=__doc__).parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(name):
-            raise SystemExit(f"{name} is not set: this bench runs under signoff")
+    require_signoff()
     try:
         run, log, retries = simulate_repeated("offset", lambda run, max_step: offset_deck(max_step), folder)
     except SimulationFailed as error:

@@ -16,7 +16,7 @@ import re
 import sys
 from pathlib import Path
 
-from channel import SimulationFailed, header_lines, simulate
+from channel import SimulationFailed, header_lines, require_signoff, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -65,9 +65,7 @@ def main(argv=None):
     if not (BENCHES / f"{measure}.sp").is_file():
         raise SystemExit(f"no deck benches/{measure}.sp")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(name):
-            raise SystemExit(f"{name} is not set: this bench runs under signoff")
+    require_signoff()
 
     try:
         simulate("stage_powerup", deck("stage_powerup.sp"), folder)
