@@ -3,7 +3,7 @@
 // changes sign, which also repairs a DAC step that is not monotonic. Each fine decision is the
 // majority of five samples at one code, because a code at the input is about as large as the
 // noise. The code never wraps, and range_err is asserted with done when the null lies beyond code
-// 0 or 255.
+// 0 or 255. rst_n resets at once and is released on the second rising clk edge after it rises.
 
 `default_nettype none
 `timescale 1ns / 1ps
@@ -42,6 +42,19 @@ module null_search (
     logic       start_rise;
     logic [1:0] ones_sum, zeros_sum;
     logic       decided, vote_up, at_rail;
+
+    // reset synchroniser
+    logic [1:0] release_sync;
+    logic       rst_sync_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign rst_sync_n = release_sync[1];
 
     // next state
     always_comb begin
@@ -135,8 +148,8 @@ module null_search (
     end
 
     // registers
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             state      <= IDLE;
             start_seen <= 1'b0;
             bit_index  <= 3'd7;
