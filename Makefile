@@ -70,10 +70,12 @@ sheets:
 	python3 tools/sheets/gen_bias.py xschem/bias.sch
 	python3 tools/sheets/gen_dac.py xschem/dac.sch
 
-# datasheet plots from the last signoff run, drawn with matplotlib in a venv of our own
+# datasheet plots and the table of rows from the signoff run in build/signoff, which RUN names
 datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: name the run, such as RUN='CI run of commit 1234abc'"; exit 1; }
 	test -x build/venv/bin/python || (python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib)
 	build/venv/bin/python scripts/plot_datasheet.py build/signoff/alpine_gauge/spec doc/img
+	python3 scripts/datasheet_tables.py build/signoff/alpine_gauge --run "$(RUN)" --rst doc/datasheet_rows.rst --readme README.md
 
 # what CI runs: the build, the measurement tests, the Middlebrook lines, the logic tests and the whole sign-off
 test: netlists rtl layout

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the run folders of a signoff run at tt: DAC transfer, settling, null search."""
+"""Datasheet plots from the run folders of one signoff run: DAC transfer, settling, null search, noise."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -31,7 +32,7 @@ def dac_plot(folder, out):
     twin = axes.twinx()
     twin.plot(range(1, 256), [(volts[code] - volts[code - 1]) / lsb - 1 for code in range(1, 256)], color="tab:red", lw=0.8)
     twin.set_ylabel("DNL (LSB)", color="tab:red")
-    axes.set_title("nulling DAC into a balanced bridge, tt, schematic")
+    axes.set_title("nulling DAC into a balanced bridge, tt")
     fig.tight_layout()
     fig.savefig(out)
 
@@ -44,13 +45,23 @@ def settle_plot(folder, out):
     axes.plot([(time - start) * 1e6 for time, _ in picked], [value * 1e3 for _, value in picked])
     axes.set_xlabel("time after clk falls (us)")
     axes.set_ylabel("vout - vmm (mV)")
-    axes.set_title("held output, 2.5 mV at the bridge, tt, schematic")
+    axes.set_title("held output, 2.5 mV at the bridge, tt, 70 C")
     fig.tight_layout()
     fig.savefig(out)
 
 
+def printed(log, name):
+    """The last 'name = number' line of a bench's log."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", Path(log).read_text(), re.M)
+    if not found:
+        raise ValueError(f"{log} prints no {name}")
+    return float(found[-1])
+
+
 def null_plot(folder, out):
-    rows = channel.read_table(folder / "channel_1.txt", 13)
+    # a run that ngspice stopped is repeated under the name channel_1_retryN
+    retries = int(printed(folder / "command.log", "retries_1"))
+    rows = channel.read_table(folder / (f"channel_1_retry{retries}.txt" if retries else "channel_1.txt"), 13)
     times, codes = [], []
     for period in range(40):
         moment = 250e-6 + period * 500e-6 + 400e-6
@@ -59,11 +70,37 @@ def null_plot(folder, out):
         row = min(rows, key=lambda row: abs(row[0] - moment))
         times.append(moment * 1e3)
         codes.append(channel.code_from_levels(row[5:13], row[2]))
+    target = printed(folder / "command.log", "code_target_1")
     fig, axes = figure()
-    axes.step(times, codes, where="post")
+    axes.step(times, codes, where="post", label="code")
+    axes.axhline(target, color="tab:gray", lw=0.8, ls="--", label="target from the DAC sweep")
+    axes.legend(fontsize=7, loc="lower right")
     axes.set_xlabel("time (ms)")
     axes.set_ylabel("DAC code")
     axes.set_title("null search on transistors, gauge 47.3 Ohm high, tt")
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+NOISE_PARTS = [("vn_reset_uv", "frozen in reset"), ("vn_sample_uv", "phase 1, sampled"),
+               ("vn_hold_uv", "sample-and-hold")]
+
+
+def noise_plot(run, out):
+    corners = ["ss_cold", "tt", "ff_hot"]
+    logs = [run / "noise" / f"{corner}_temp_70" / "command.log" for corner in corners]
+    fig, axes = figure()
+    width = 0.2
+    for index, (name, label) in enumerate(NOISE_PARTS + [("vn_uv", "total")]):
+        values = [printed(log, name) for log in logs]
+        axes.bar([position + (index - 1.5) * width for position in range(len(corners))], values, width,
+                 label=label)
+    axes.axhline(20, color="tab:red", lw=0.8, ls="--", label="limit")
+    axes.set_xticks(range(len(corners)), corners)
+    axes.set_ylabel("input noise per held sample (uV rms)")
+    axes.set_title("noise by contribution at 70 C, .noise estimate")
+    axes.set_ylim(0, 27)
+    axes.legend(fontsize=7, loc="upper center", ncol=3)
     fig.tight_layout()
     fig.savefig(out)
 
@@ -77,6 +114,7 @@ def main(argv=None):
     dac_plot(run / "dac" / "tt", out / "dac_transfer.png")
     settle_plot(run / "settle" / "tt_temp_70", out / "settle.png")
     null_plot(run / "channel" / "tt", out / "null_search.png")
+    noise_plot(run, out / "noise.png")
 
 
 if __name__ == "__main__":
