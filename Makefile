@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl layout test clean logic-test middlebrook-test crossings spread sheets datasheet layout-picture
+.PHONY: all netlists rtl layout test clean logic-test middlebrook-test crossings spread sheets datasheet layout-picture flow
 
 all: netlists rtl
 	signoff sim $(CONFIG) channel --corner tt
@@ -55,6 +55,10 @@ logic-test: rtl
 	@while read -r line; do \
 		grep -qxF "$$line" build/logic/cosim_smoke/cosim_smoke.log || { echo "cosim_smoke: expected $$line"; exit 1; }; \
 	done < tests/cases/null_search_smoke.expected
+
+# null_search through the stock OpenROAD flow, with its slacks and route violations; signoff's bench flow runs the same
+flow:
+	python3 scripts/flow.py --out build/flow
 
 # the loop bench's Middlebrook lines (benches/middlebrook.inc) on a loop of known gain and phase;
 # ngspice's exit code alone would pass a deck whose measures failed, so the figures are checked too
