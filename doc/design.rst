@@ -191,3 +191,7 @@ as three agree. The code never wraps, and range_err is asserted with done when a
 | busy | out | high during a search |
 | done | out | high from the end of a search until the next start |
 | range_err | out | with done: the null lies beyond code 0 or 255 |
+
+The stock OpenROAD flow routes null_search on ihp-sg13g2 (design note "Closing null_search in the
+stock OpenROAD flow"). On the routed layout the code is valid 2.9 ns after the rising clk edge at
+the slow corner, against the 1 us that the amplifier's settling allows.

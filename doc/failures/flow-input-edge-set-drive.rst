@@ -1,5 +1,5 @@
 Flow constraints: set_drive replaced the inputs' 10 ns edges
-===========================================================
+============================================================
 
 The first SDC of null_search gave every input both a drive of 1 kOhm (set_drive 1) and an edge
 of 10 ns (set_input_transition 10), as the channel bench feeds them. The flow ran clean, but the

@@ -55,7 +55,7 @@ the project's rows beside the locked ones.
 | stability | 45 deg or more | 79.15 deg (79.15 to 79.20) | tt | extracted core | CI run of 4b32ae6 |
 | startup | 50 us | 25.6 us | ss_cold | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
 | logic_bench, logic_null, logic_reset | 0 cases, 2 codes, 0 bits | not built (pending) |  | model |  |
-| flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 | not built (pending) |  |  |  |
+| flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 | 997.1 ns, 0.126 ns, 0 violations | slow (setup), fast (hold), standard-cell corners | routed null_search, OpenRCX parasitics | signoff sim flow at 615fa56 |
 | dnl_mismatch (own) | 0.75 LSB | 0.334 LSB | tt, 30 mismatch samples | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
 | dac_reach_margin (own) | 78 Ohm or more | 83.9 Ohm | ss_cold | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
 | phase_gap (own) | 200 ns or more | 304.5 ns | ff_hot | extracted core | CI run of 4b32ae6 |
@@ -87,6 +87,7 @@ from gain_core's sign-off (signoff/gain_core.toml) in the same CI run:
 
     make          # the whole channel at typical: nulls two pre-strained gauges, prints the codes and the held steps
     make layout   # draws gain_core into build/layout/gain_core.gds
+    make flow     # null_search through the stock OpenROAD flow in build/flow, with its slacks and route violations
     make test     # what CI runs
 
 `make test` netlists the xschem leaves, compiles the logic, draws gain_core, runs the measurement
@@ -100,8 +101,9 @@ records every result in sweeps/spread.txt. At commit 29eea28 all 27 runs ended w
 of the target, 12 on it and 15 one code below.
 
 The project needs signoff, the sign-off command of this workplace, besides ngspice 45 with
-d_cosim and Icarus support, xschem, Icarus Verilog, Yosys, KLayout with its Python module
-(`$PYTHON_EXE`) and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+d_cosim and Icarus support, xschem, Icarus Verilog, Yosys with read_slang, OpenROAD and
+OpenROAD-flow-scripts under $FLOW_HOME, KLayout with its Python module (`$PYTHON_EXE`) and the
+IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that all that failed stands in signoff/pending.
 
 ## Layout of the repository
@@ -111,6 +113,7 @@ SIGNOFF OPEN means that all that failed stands in signoff/pending.
 | xschem/ | leaf schematics: bias, ota, dac, phases, gain_core |
 | spice/ | the levels above: gain_stage, alpine_gauge |
 | rtl/ | null_search |
+| flow/ | the OpenROAD flow's settings for null_search, its SDC and the timing script of the flow bench |
 | layout/ | the KLayout script that draws gain_core, and the one that draws its picture |
 | benches/ | ngspice testbenches and the bench models (bridge, ADC, co-simulation wrapper) |
 | scripts/ | measurement scripts run after or around the benches |
