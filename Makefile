@@ -32,22 +32,17 @@ build/layout/gain_core.gds: layout/gain_core.py
 layout-picture: build/layout/gain_core.gds
 	klayout -zz -rd gds=$< -rd png=doc/img/gain_core.png -rd width=700 -r layout/png.py
 
-# nulling logic: the image that d_cosim loads, both testbenches and the co-simulation smoke deck
+# nulling logic: the image that d_cosim loads; its Icarus benches are the sign-off benches logic and reset
 rtl: build/rtl/null_search.vvp
 
 build/rtl/null_search.vvp: rtl/null_search.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-# ngspice exits 0 when d_cosim can't load its image, so the smoke deck is judged by its printout
+# the co-simulation smoke deck; ngspice exits 0 when d_cosim can't load its image, so the deck is
+# judged by its printout
 logic-test: rtl
-	@mkdir -p build/logic/tb build/logic/reset build/logic/cosim_smoke
-	iverilog -g2012 -o build/logic/tb/null_search_tb.vvp tests/null_search_tb.sv rtl/null_search.sv
-	cd build/logic/tb && vvp -n null_search_tb.vvp > null_search_tb.log; status=$$?; cat null_search_tb.log; \
-		test $$status -eq 0 && grep -qx 'failures = 0' null_search_tb.log
-	iverilog -g2012 -o build/logic/reset/null_search_reset_tb.vvp tests/null_search_reset_tb.sv rtl/null_search.sv
-	cd build/logic/reset && vvp -n null_search_reset_tb.vvp > null_search_reset_tb.log; status=$$?; cat null_search_reset_tb.log; \
-		test $$status -eq 0 && grep -qx 'unknown_outputs = 0' null_search_reset_tb.log
+	@mkdir -p build/logic/cosim_smoke
 	printf 'set num_threads=1\n' > build/logic/cosim_smoke/.spiceinit
 	ln -sf ../../rtl/null_search.vvp build/logic/cosim_smoke/null_search.vvp
 	cd build/logic/cosim_smoke && ngspice -b ../../../tests/cases/cosim_smoke.sp > cosim_smoke.log 2>&1; \
@@ -75,7 +70,7 @@ datasheet:
 	test -x build/venv/bin/python || (python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib)
 	build/venv/bin/python scripts/plot_datasheet.py build/signoff/alpine_gauge/spec doc/img
 
-# what CI runs: the build, the measurement tests, the Middlebrook lines, the logic tests and the whole sign-off
+# what CI runs: the build, the measurement tests, the Middlebrook lines, the co-simulation smoke deck and the whole sign-off
 test: netlists rtl layout
 	python3 -m unittest discover -s tests -v
 	$(MAKE) middlebrook-test
