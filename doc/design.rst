@@ -179,7 +179,8 @@ the phase 2 before. A search begins at code 128 and decides one bit a period fro
 fine steps move the code by one, up while vout is above vmm and down while it is below, until the
 sign changes, at most four steps. Each fine decision is a majority of five samples, taken as soon
 as three agree. The code never wraps, and range_err is asserted with done when a decision at code
-0 or 255 still points outward. A quiet search takes 14 periods.
+0 or 255 still points outward. A quiet search takes 14 periods. The design note "Logic benches"
+gives the testbench around the model, its cases and its figures.
 
 | port | direction | meaning |
 |---|---|---|

@@ -71,8 +71,9 @@ Each status in this section and the next is from the CI run of commit 4fb1a4e, o
      - serious
      - The fine steps stop at 0 and 255, and range_err is asserted with done when the search
        ends at a rail with cmp pointing outward.
-     - The Icarus test of null_search (targets -1, 0, 255, 256, cmp stuck at 0 and at 1), run by
-       make test, passes. The rows logic_bench and logic_null around the model are pending.
+     - The logic bench around the model (targets -1, 0, 255, 256, cmp stuck at 0 and at 1)
+       passes these cases, and the reset bench (row logic_reset) is met, both at commit 253ae72.
+       Rows logic_bench and logic_null are pending on the noise case (see N4).
    * - R8
      - Phase-1 settling did not follow from the plan's numbers.
      - moderate
@@ -113,8 +114,9 @@ Cases of the second reading
        with 300 uV of offset of the same sign needs 78 Ohm of reach.
      - serious
      - The DAC unit is sized for 78 Ohm of reach at its worst corner.
-     - Rows dac_range and dac_reach_margin. Met: 83.9 Ohm at ss_cold. A channel or model case with
-       66 Ohm and 300 uV of offset is not built yet.
+     - Rows dac_range and dac_reach_margin. Met: 83.9 Ohm at ss_cold. The logic bench's case N2
+       on the model, 66 Ohm with 300 uV of offset of the same sign at 83.9 Ohm of reach, both
+       signs, nulls within one code and without range_err at commit 253ae72.
    * - N3
      - The beta multiplier's current is lowest with fast transistors and slow resistors at
        0 C, a crossing that no locked corner takes.
@@ -127,8 +129,9 @@ Cases of the second reading
        noisy decisions can end a null 3 codes off.
      - serious
      - Each fine step is decided by a majority of five samples.
-     - The Icarus test of null_search nulls 200 targets with 0.87 code rms of seeded noise. The
-       logic bench around the model, with the noise figure as seeded noise, is pending.
+     - The logic bench around the model nulls 1000 targets with 20 uV rms of seeded noise at
+       12.9 uV a code (1.55 codes rms). At commit 253ae72 one ended 3 codes off, and 45 of
+       10 000 in a longer run. Open: rows logic_bench and logic_null are pending on the voting.
 
 Findings of the review of the first cut
 ---------------------------------------

@@ -54,7 +54,8 @@ the project's rows beside the locked ones.
 | main | 2 codes | 1 code | tt and ff_hot | extracted core | CI run of 4b32ae6 |
 | stability | 45 deg or more | 79.15 deg (79.15 to 79.20) | tt | extracted core | CI run of 4b32ae6 |
 | startup | 50 us | 25.6 us | ss_cold | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
-| logic_bench, logic_null, logic_reset | 0 cases, 2 codes, 0 bits | not built (pending) |  | model |  |
+| logic_bench, logic_null | 0 cases, 2 codes | 1 case, 3 codes, missed (pending): 1 of 1000 noisy nulls 3 codes off | tt | model | signoff sim at 253ae72 |
+| logic_reset | 0 bits | 0 bits | tt | the logic alone | signoff sim at 253ae72 |
 | flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 | not built (pending) |  |  |  |
 | dnl_mismatch (own) | 0.75 LSB | 0.334 LSB | tt, 30 mismatch samples | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
 | dac_reach_margin (own) | 78 Ohm or more | 83.9 Ohm | ss_cold | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
@@ -91,7 +92,7 @@ from gain_core's sign-off (signoff/gain_core.toml) in the same CI run:
 
 `make test` netlists the xschem leaves, compiles the logic, draws gain_core, runs the measurement
 scripts' unit tests, the loop bench's Middlebrook lines on a loop of known gain and phase, and the
-logic's Icarus tests, then runs `signoff run` on each configuration in signoff/ and prints
+co-simulation smoke deck of null_search, then runs `signoff run` on each configuration in signoff/ and prints
 signoff/pending. `make crossings` runs each block's shortest bench at the crossings
 beyond the locked corners (about 15 minutes) and records the figures in sweeps/crossings.txt.
 `make spread` runs the whole channel at nine pre-strains across the nulling range at tt, ss_cold
@@ -112,9 +113,9 @@ SIGNOFF OPEN means that all that failed stands in signoff/pending.
 | spice/ | the levels above: gain_stage, alpine_gauge |
 | rtl/ | null_search |
 | layout/ | the KLayout script that draws gain_core, and the one that draws its picture |
-| benches/ | ngspice testbenches and the bench models (bridge, ADC, co-simulation wrapper) |
+| benches/ | ngspice testbenches, the bench models (bridge, ADC, co-simulation wrapper) and the Icarus testbenches of the logic |
 | scripts/ | measurement scripts run after or around the benches |
-| tests/ | unit tests of the scripts, Icarus tests of the logic, planted faults, test inputs |
+| tests/ | unit tests of the scripts, planted faults, test inputs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | sweeps/ | crossing and pre-strain runs outside CI, with their records |
 | doc/ | design notes, the design review, the datasheet and one note for each design failure |
