@@ -77,7 +77,7 @@ module logic_tb #(
     localparam time PERIOD = 500us;
     localparam time STROBE_DELAY = 200us;
     localparam time STROBE_WIDTH = 10us;
-    localparam int PERIODS_MAX = 33;
+    localparam int PERIODS_MAX = 28;
     localparam int CODE_ERR_LIMIT = 2;
 
     // bridge, as in the model
@@ -202,8 +202,8 @@ module logic_tb #(
         return (channel == OFFSET_UP || channel == OFFSET_DOWN) ? REACH_SLOW : REACH_MIN;
     endfunction
 
-    // Comparator overrides. The slow modes pass the ADC's decisions for the eight coarse
-    // samples and then vote 3 to 2 each time, up or down, which gives the longest search.
+    // Comparator overrides. The scripted modes pass the ADC's decisions for the eight coarse
+    // samples and then give three decisions up and two down in every five (or the reverse).
     typedef enum {NORMAL, STUCK_LOW, STUCK_HIGH, SLOW_UP, SLOW_DOWN} cmp_mode_t;
 
     cmp_mode_t cmp_mode = NORMAL;
@@ -485,19 +485,21 @@ module logic_tb #(
         cmp_mode = NORMAL;
         end_case("cmp stuck");
 
-        // Every vote takes five samples. The walk stops after four steps, or at a rail with
-        // range_err, and never wraps.
+        // The walk follows scripted decisions one code a sample and never wraps. It drifts one
+        // code in five samples, so the window's average lies about two codes past where the
+        // coarse search ended, and a rail counts for range_err only where the walk pushes on it
+        // in more than half of the window.
         begin_case();
         cmp_mode = SLOW_UP;
         place_code(100.3);
-        null_to_code("slow votes from 100", 104, 1'b0);
+        null_to_code("scripted drift up from 100", 102, 1'b0);
         place_code(253.3);
-        null_to_code("slow votes from 253", 255, 1'b1);
+        null_to_code("scripted drift up from 253", 254, 1'b0);
         cmp_mode = SLOW_DOWN;
         place_code(1.3);
-        null_to_code("slow votes from 1", 0, 1'b1);
+        null_to_code("scripted drift down from 1", 0, 1'b0);
         cmp_mode = NORMAL;
-        end_case("longest search");
+        end_case("scripted decisions");
 
         // Non-monotonic DAC. Nulls step by a quarter code across the faulty code, offset so
         // that none sits exactly on a level.

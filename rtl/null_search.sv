@@ -1,9 +1,10 @@
 // The nulling search sets the bridge DAC code by successive approximation from the MSB down, one
-// comparator decision a sample, and then moves it in fine steps of one code until the comparator
-// changes sign, which also repairs a DAC step that is not monotonic. Each fine decision is the
-// majority of five samples at one code, because a code at the input is about as large as the
-// noise. The code never wraps, and range_err is asserted with done when the null lies beyond code
-// 0 or 255. rst_n resets at once and is released on the second rising clk edge after it rises.
+// comparator decision a sample, and then tracks the null in fine steps of one code a sample, up
+// while vout is above vmm and down while it is below. At 20 uV rms of noise a code is only 0.65
+// sigma, so the result is the average of the codes that the walk visits over its last 16 samples,
+// rounded. The code never wraps, and range_err is asserted with done when more than half of those
+// samples sat at code 0 or 255 asking to go further. rst_n resets at once and is released on the
+// second rising clk edge after it rises.
 
 `default_nettype none
 `timescale 1ns / 1ps
@@ -19,29 +20,29 @@ module null_search (
     output logic       range_err
 );
 
-    localparam logic [1:0] MAJORITY = 2'd3;
-    localparam logic [2:0] FINE_STEPS = 3'd4;
+    // The walk needs a few samples to reach the null from where the coarse search left it
+    // before its codes are averaged.
+    localparam logic [4:0] SETTLE = 5'd4;
+    localparam logic [4:0] WINDOW = 5'd16;
+    localparam logic [4:0] LAST = SETTLE + WINDOW - 5'd1;
 
     typedef enum logic [1:0] {
         IDLE,
         COARSE,
-        FINE
+        TRACK
     } state_t;
 
-    state_t     state, state_next;
-    logic       start_seen;
-    logic [2:0] bit_index, bit_index_next;
-    logic [1:0] ones, ones_next;
-    logic [1:0] zeros, zeros_next;
-    logic       first_vote, first_vote_next;
-    logic       upward, upward_next;
-    logic [2:0] steps, steps_next;
-    logic [7:0] code_next;
-    logic       busy_next, done_next, range_err_next;
+    state_t      state, state_next;
+    logic        start_seen;
+    logic [2:0]  bit_index, bit_index_next;
+    logic [4:0]  samples, samples_next;
+    logic [11:0] sum, sum_next;
+    logic [4:0]  outward, outward_next;
+    logic [7:0]  code_next;
+    logic        busy_next, done_next, range_err_next;
 
-    logic       start_rise;
-    logic [1:0] ones_sum, zeros_sum;
-    logic       decided, vote_up, at_rail;
+    logic        start_rise, pushing;
+    logic [11:0] window_sum;
 
     // reset synchroniser
     logic [1:0] release_sync;
@@ -58,17 +59,15 @@ module null_search (
 
     // next state
     always_comb begin
-        state_next      = state;
-        bit_index_next  = bit_index;
-        ones_next       = ones;
-        zeros_next      = zeros;
-        first_vote_next = first_vote;
-        upward_next     = upward;
-        steps_next      = steps;
-        code_next       = code;
-        busy_next       = busy;
-        done_next       = done;
-        range_err_next  = range_err;
+        state_next     = state;
+        bit_index_next = bit_index;
+        samples_next   = samples;
+        sum_next       = sum;
+        outward_next   = outward;
+        code_next      = code;
+        busy_next      = busy;
+        done_next      = done;
+        range_err_next = range_err;
 
         // A search begins on the first rising clk edge that samples start high after one that
         // sampled it low, so start may be a pulse over one rising edge or a level. A new start
@@ -76,24 +75,20 @@ module null_search (
         start_rise = start && !start_seen;
 
         // cmp is taken on the rising edge, at the start of phase 1. It holds what the ADC latched
-        // in the phase 2 just ended, which is the answer for the code set one period before.
-        ones_sum  = ones + {1'b0, cmp};
-        zeros_sum = zeros + {1'b0, !cmp};
-        decided   = (ones_sum == MAJORITY) || (zeros_sum == MAJORITY);
-        vote_up   = (ones_sum == MAJORITY);
-        at_rail   = vote_up ? (code == 8'd255) : (code == 8'd0);
+        // in the phase 2 just ended, which is the answer for the present code.
+        pushing = cmp ? (code == 8'd255) : (code == 8'd0);
+        window_sum = sum + {4'd0, code};
 
         if (start_rise) begin
-            state_next      = COARSE;
-            bit_index_next  = 3'd7;
-            ones_next       = 2'd0;
-            zeros_next      = 2'd0;
-            first_vote_next = 1'b1;
-            steps_next      = 3'd0;
-            code_next       = 8'd128;
-            busy_next       = 1'b1;
-            done_next       = 1'b0;
-            range_err_next  = 1'b0;
+            state_next     = COARSE;
+            bit_index_next = 3'd7;
+            samples_next   = 5'd0;
+            sum_next       = 12'd0;
+            outward_next   = 5'd0;
+            code_next      = 8'd128;
+            busy_next      = 1'b1;
+            done_next      = 1'b0;
+            range_err_next = 1'b0;
         end else begin
             case (state)
                 // successive approximation
@@ -101,44 +96,33 @@ module null_search (
                     if (!cmp)
                         code_next[bit_index] = 1'b0;
                     if (bit_index == 3'd0) begin
-                        state_next = FINE;
+                        state_next = TRACK;
                     end else begin
                         code_next[bit_index - 3'd1] = 1'b1;
                         bit_index_next = bit_index - 3'd1;
                     end
                 end
 
-                // fine steps by majority vote
-                FINE: begin
-                    ones_next  = ones_sum;
-                    zeros_next = zeros_sum;
-                    if (decided) begin
-                        ones_next       = 2'd0;
-                        zeros_next      = 2'd0;
-                        first_vote_next = 1'b0;
-                        upward_next     = vote_up;
-                        if (!first_vote && vote_up != upward) begin
-                            // The sign changed. We keep the last code with vout above vmm,
-                            // as the successive approximation does, so the result does not
-                            // depend on the direction of the walk.
-                            if (upward)
-                                code_next = code - 8'd1;
-                            state_next = IDLE;
-                            busy_next  = 1'b0;
-                            done_next  = 1'b1;
-                        end else if (at_rail) begin
-                            state_next     = IDLE;
-                            busy_next      = 1'b0;
-                            done_next      = 1'b1;
-                            range_err_next = 1'b1;
-                        end else if (steps == FINE_STEPS) begin
-                            state_next = IDLE;
-                            busy_next  = 1'b0;
-                            done_next  = 1'b1;
-                        end else begin
-                            code_next  = vote_up ? code + 8'd1 : code - 8'd1;
-                            steps_next = steps + 3'd1;
-                        end
+                // fine steps, averaged over the window
+                TRACK: begin
+                    if (!pushing)
+                        code_next = cmp ? code + 8'd1 : code - 8'd1;
+                    if (samples >= SETTLE) begin
+                        sum_next = window_sum;
+                        if (pushing)
+                            outward_next = outward + 5'd1;
+                    end
+                    samples_next = samples + 5'd1;
+
+                    // rounded average of the window, or the rail that the walk kept pushing on
+                    if (samples == LAST) begin
+                        code_next      = 8'((window_sum + 12'(WINDOW >> 1)) >> $clog2(WINDOW));
+                        range_err_next = outward_next > (WINDOW >> 1);
+                        if (range_err_next)
+                            code_next = (code >= 8'd128) ? 8'd255 : 8'd0;
+                        state_next = IDLE;
+                        busy_next  = 1'b0;
+                        done_next  = 1'b1;
                     end
                 end
 
@@ -153,11 +137,9 @@ module null_search (
             state      <= IDLE;
             start_seen <= 1'b0;
             bit_index  <= 3'd7;
-            ones       <= 2'd0;
-            zeros      <= 2'd0;
-            first_vote <= 1'b1;
-            upward     <= 1'b0;
-            steps      <= 3'd0;
+            samples    <= 5'd0;
+            sum        <= 12'd0;
+            outward    <= 5'd0;
             code       <= 8'd128;
             busy       <= 1'b0;
             done       <= 1'b0;
@@ -166,11 +148,9 @@ module null_search (
             state      <= state_next;
             start_seen <= start;
             bit_index  <= bit_index_next;
-            ones       <= ones_next;
-            zeros      <= zeros_next;
-            first_vote <= first_vote_next;
-            upward     <= upward_next;
-            steps      <= steps_next;
+            samples    <= samples_next;
+            sum        <= sum_next;
+            outward    <= outward_next;
             code       <= code_next;
             busy       <= busy_next;
             done       <= done_next;

@@ -1,6 +1,7 @@
 cosim_smoke: one null_search run through d_cosim against a behavioural DAC and comparator
 * Run from a folder that holds null_search.vvp (see benches/null_search_cosim.inc).
-* The threshold is 77.3 codes, so the search must end at code 77 with done and no range_err.
+* The threshold is 77.3 codes. The fine walk dithers between codes 77 and 78, and the rounded
+* average of its window is 78, with done and no range_err.
 * rst_n falls after time zero, because the logic sees no reset edge at time zero and would
 * start with every register unknown.
 
@@ -36,7 +37,7 @@ adrive [cmp_q] [cmp_u] drive_bridge
 bcmp cmp_s 0 v=vlogic*v(cmp_u)
 rcmp cmp_s cmp 1k
 
-.tran 1u 9m
+.tran 1u 16m
 
 .control
 run
