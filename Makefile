@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl layout test clean logic-test middlebrook-test crossings spread sheets datasheet layout-picture
+.PHONY: all netlists rtl layout test clean logic-test middlebrook-test crossings spread nulls sheets datasheet layout-picture
 
 all: netlists rtl
 	signoff sim $(CONFIG) channel --corner tt
@@ -116,6 +116,20 @@ spread: netlists rtl layout
 		grep -v -e '^Not a sign-off' -e '^row main_tt, .* at [a-z_]*_[a-z]*$$' build/spread/$${corner}_$$ohm.out >> sweeps/spread.txt; \
 	done; done
 	@cat sweeps/spread.txt
+
+# null_search on the model at the locked corners, outside CI: the model bench gives each corner's
+# parameters, then 1000 gauges over the nulling range are nulled with 20 uV rms of seeded noise a
+# held sample; the histogram of code errors lands in sweeps/nulls.txt, misses and failed runs too
+comma := ,
+empty :=
+space := $(empty) $(empty)
+NULLS_CORNERS := tt ss_cold ff_hot
+nulls: netlists rtl layout
+	@rm -rf build/nulls && mkdir -p build/nulls
+	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(NULLS_CORNERS)) -j 2 --out build/nulls \
+		> build/nulls/model.out 2>&1
+	python3 scripts/nulls.py build/nulls $(NULLS_CORNERS) --bench-log build/nulls/model.out \
+		--record sweeps/nulls.txt --commit $$(git describe --always --dirty)
 
 clean:
 	rm -rf build

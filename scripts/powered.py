@@ -57,6 +57,20 @@ def deck(name):
     return "\n".join([title, *header_lines(), *lines]) + "\n"
 
 
+def power_up(name, nodeset, folder):
+    """Run the power-up deck benches/NAME, whose wrnodev writes its end state to STEM.txt, and write
+    that state as the nodesets file that the measurement deck includes."""
+    stem = Path(name).stem
+    simulate(stem, deck(name), folder)
+    try:
+        state = nodesets((folder / f"{stem}.txt").read_text())
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"the power-up left no state to start from: {error}")
+    (folder / nodeset).write_text(
+        f"* end of the power-up deck {name}, written by scripts/powered.py\n"
+        + "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in state))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("deck", help="the measurement deck in benches/, which includes stage_nodeset.inc")
@@ -68,15 +82,7 @@ def main(argv=None):
     require_signoff()
 
     try:
-        simulate("stage_powerup", deck("stage_powerup.sp"), folder)
-        try:
-            state = nodesets((folder / "stage_powerup.txt").read_text())
-        except (OSError, ValueError) as error:
-            raise SystemExit(f"the power-up left no state to start from: {error}")
-        (folder / "stage_nodeset.inc").write_text(
-            "* end of the power-up deck, written by scripts/powered.py\n"
-            + "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in state))
-
+        power_up("stage_powerup.sp", "stage_nodeset.inc", folder)
         log = simulate(measure, deck(f"{measure}.sp"), folder)
     except SimulationFailed as error:
         raise SystemExit(str(error))
