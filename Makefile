@@ -126,7 +126,7 @@ space := $(empty) $(empty)
 NULLS_CORNERS := tt ss_cold ff_hot
 nulls: netlists rtl layout
 	@rm -rf build/nulls && mkdir -p build/nulls
-	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(NULLS_CORNERS)) -j 2 --out build/nulls \
+	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(NULLS_CORNERS)) -j 2 --out build/nulls/runs \
 		> build/nulls/model.out 2>&1
 	python3 scripts/nulls.py build/nulls $(NULLS_CORNERS) --bench-log build/nulls/model.out \
 		--record sweeps/nulls.txt --commit $$(git describe --always --dirty)
