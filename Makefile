@@ -128,7 +128,7 @@ nulls: netlists rtl layout
 	@rm -rf build/nulls && mkdir -p build/nulls
 	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(NULLS_CORNERS)) -j 2 --out build/nulls/runs \
 		> build/nulls/model.out 2>&1
-	python3 scripts/nulls.py build/nulls $(NULLS_CORNERS) --bench-log build/nulls/model.out \
+	python3 scripts/nulls.py build/nulls/runs $(NULLS_CORNERS) --bench-log build/nulls/model.out \
 		--record sweeps/nulls.txt --commit $$(git describe --always --dirty)
 
 clean:
