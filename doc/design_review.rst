@@ -113,8 +113,9 @@ Cases of the second reading
        with 300 uV of offset of the same sign needs 78 Ohm of reach.
      - serious
      - The DAC unit is sized for 78 Ohm of reach at its worst corner.
-     - Rows dac_range and dac_reach_margin. Met: 83.9 Ohm at ss_cold. A channel or model case with
-       66 Ohm and 300 uV of offset is not built yet.
+     - Rows dac_range and dac_reach_margin. Met: 83.9 Ohm at ss_cold. Row
+       model_reach_with_offset nulls a gauge 66 Ohm off with 300 uV of offset of the same sign,
+       both signs, on the model at every corner. Met: no range_err (make nulls at 0385710).
    * - N3
      - The beta multiplier's current is lowest with fast transistors and slow resistors at
        0 C, a crossing that no locked corner takes.
@@ -202,8 +203,8 @@ with gain_core extracted and the other blocks from their schematics.
        gauge by 42 Ohm (73 mV held), which reads the same gain within 0.04 from 1 us down to
        0.1 us at every corner. The design note "Time step of the gain bench" has the table.
      - Rows gain and offset_systematic, and later model_gain: gain met, 69.75 to 69.80 V/V over the
-       corners at the converged step; offset_systematic as S2; model_gain waits for the model
-       (signoff/pending).
+       corners at the converged step; offset_systematic as S2; model_gain met, 0.029 to 0.082%
+       over the corners (make nulls at 0385710).
    * - D1
      - The kit's recommended rule MIM.gR flags more than 174,800 um2 of MIM. Full-size dummy
        units around the array would have taken gain_core to about 205,000 um2.

@@ -1,0 +1,143 @@
+Real-number model
+=================
+
+model/alpine_gauge_model.sv describes one channel as a few equations on real numbers, and
+model/adc_sign.sv is the ADC's sign decision. Together with rtl/null_search.sv they run in Icarus
+in a fraction of a second, where the same search on transistors takes minutes. Every parameter of
+the model is a block figure that the model bench measures at the corner it runs, so the model
+follows the transistors from corner to corner instead of a hand estimate.
+
+Equations
+---------
+
+The bridge gives 25 uA times the gauge error, and the DAC adds its currents through the bridge's
+2.5 kOhm:
+
+    vbridge = I_ARM x gauge error + R_BRIDGE x (I_REST + sum over the bits of -I_BITk if bit k is 1, +I_BITk if 0)
+
+A bit at 1 steers its current into bn, which lowers v(bp) - v(bn), so a higher code lowers vout.
+I_REST is what is left of I(bp) - I(bn) at code 0 once every bit is counted.
+
+In phase 1 (clk high) the amplifier gives
+
+    a_out = vmm + GAIN_AMP x (vbridge + VOS),  GAIN_AMP = (C1/C2) / (1 + (C1 + C2 + C_INN) / (A0_AMP x C2))
+
+and at the falling clk edge the sample-and-hold holds
+
+    vout = vmm + GAIN_SH x GAIN_AMP x (vbridge + VOS + noise),  GAIN_SH = 1 / (1 + (1 + C_SH_INN/C_SH) / A0_SH)
+
+until the next rising edge, when vout returns to vmm. The noise is a normal draw of NOISE_RMS for
+each held sample, seeded by NOISE_SEED and referred to the input. adc_sign latches vout > vmm on
+the rising edge of its strobe, which the testbenches place 200 us into phase 2 as the transistor
+benches do.
+
+Parameters
+----------
+
+scripts/model.py finds every parameter at signoff's corner and writes them to
+model_parameters.txt in its run folder.
+
+| parameter | what it is | where it comes from |
+|---|---|---|
+| I_BIT0 to I_BIT7 | each bit's current | bias and DAC into the bench bridge, a transient through codes 0, 1, 2, 4 ... 128 and 255, currents read from the 0 V sources into outa and outb; a bit alone changes I(bp) - I(bn) by twice its current |
+| I_REST | the rest at code 0 | the same run, I(bp) - I(bn) at code 0 less the sum of the bits |
+| C1 | a_inn to c1_bot | gain_core in $SIGNOFF_NETLIST, kit capacitors and wiring between the two nets |
+| C2 | the feedback capacitor | a_inn to c2_bot and a_inn to a_out, kit capacitors and wiring |
+| C_INN | the rest on a_inn | every other capacitor on a_inn, the 0.84 pF to a_inp among them |
+| C_SH, C_SH_INN | Csh, and the rest on s_inn | s_inn to csh_bot, and every other capacitor on s_inn |
+| A0_AMP, A0_SH | DC gain of each op-amp | both op-amps on the bias, at vmm, open at DC (benches/openloop.sp), read at 10 mHz |
+| VOS | input offset of the held output | the gain bench's vos_sys_uv |
+| VMM | vmm | the open-loop deck's operating point |
+
+Each kit capacitor (cap_cmim, cparasitic) of each size found in gain_core is simulated at the
+corner at 1 kHz, so the cap corner (0.9 times at bcs, 1.1 times at wcs) reaches the model. Plain
+capacitors of the extraction count as written. In CI gain_core is the extracted netlist, and a
+--schematic run reads the xschem netlist the same way.
+
+The model leaves out what is small against the row's 1%. The 49 fF between a_inn and c1d_bot
+(and its twin) couples bp into the inverting input, which lowers the gain by about 0.05%. The
+bridge is taken as linear, although a gauge 66 Ohm off gives 0.33% less than 25 uA times its
+error. The DAC's finite output resistance shows up as I_REST and as the difference at code 255
+between the measured current and the sum of the parts, which the bench prints as
+superposition_lsb (0.04 to 0.10 LSB).
+
+The bench
+---------
+
+The model bench is a command bench of the channel's configuration. At each corner it runs, in
+this order, the capacitor deck, the DAC deck, the open-loop power-up and measurement, and the gain
+bench's own deck with its 42 Ohm step and 1 us maximum step (design note "Time step of the gain
+bench"). It then runs two Icarus testbenches with the parameters as -P overrides:
+
+- benches/model_gain_tb.sv applies the gain bench's stimulus (code 128, the gauge 42 Ohm up
+  between two held samples, the same read times) and prints gain_model. gain_err_pct is
+  |gain_model - gain| / gain x 100 against the transistor gain of the same run.
+- benches/model_null_tb.sv runs null_search around the model and adc_sign, noiseless, for 36
+  gauges from -66 to +66 Ohm (both ends and 34 values between, spaced unevenly so that they fall
+  at different places between codes). A second model held in phase 1 sweeps the code to find the
+  target, the code whose output lies nearest vmm. null_err_codes is the worst distance from it.
+- The same testbench nulls a gauge 66 Ohm high with VOS at +300 uV, and one 66 Ohm low with VOS at
+  -300 uV. That is the specification's offset limit added to the end of the nulling range, which
+  takes about 78 Ohm of reach. range_errors counts every search of the bench that ended with
+  range_err, since every gauge lies inside the range that the DAC must reach.
+
+| row | figure | limit |
+|---|---|---|
+| model_gain | model.gain_err_pct | 1% |
+| model_null (own) | model.null_err_codes | 2 codes |
+| model_reach_with_offset (own) | model.range_errors | 0 |
+
+Results
+-------
+
+These figures come from `make nulls` at commit 0385710, which runs `signoff sim
+signoff/alpine_gauge.toml model --corner tt,ss_cold,ff_hot -j 2` (record in sweeps/nulls.txt).
+gain_core is the extracted layout (capacitance only), and bias, ota, dac and phases are their
+schematics. The run time is the bench's own wall time with two corners running at a time.
+
+| corner | gain (transistors) | gain_model | gain_err_pct | null_err_codes | range_errors | reach_ohm (model) | run time |
+|---|---|---|---|---|---|---|---|
+| tt | 69.754 | 69.811 | 0.082 | 1 | 0 | 103.1 | 65 s |
+| ss_cold | 69.802 | 69.822 | 0.029 | 1 | 0 | 83.85 | 70 s |
+| ff_hot | 69.748 | 69.798 | 0.072 | 1 | 0 | 127.2 | 66 s |
+
+| corner | C1 | C2 | C_INN | C_SH | A0 | LSB current | VOS |
+|---|---|---|---|---|---|---|---|
+| tt | 104.73 pF | 1.4978 pF | 1.232 pF | 3.990 pF | 46463 | 4.081 nA | 1.14 uV |
+| ss_cold | 115.13 pF | 1.6465 pF | 1.232 pF | 4.388 pF | 47873 | 3.302 nA | 0.95 uV |
+| ff_hot | 94.32 pF | 1.3492 pF | 1.232 pF | 3.593 pF | 44536 | 5.062 nA | 2.01 uV |
+
+The two op-amps are one design on equal bias currents, so A0_AMP and A0_SH agree to five digits.
+Every search ended one code under its target or on it, as null_search keeps the last code with
+vout above vmm. The two offset cases ended within one code and without range_err at every corner.
+The model's reach at ss_cold, 83.85 Ohm, agrees with the dac bench's 83.9 Ohm there.
+
+Noisy nulls
+-----------
+
+`make nulls` then nulls 1,000 gauges spread evenly over -66 to +66 Ohm at each corner's
+parameters, with 20 uV rms a held sample (the noise row's limit) and seed 2026, and records the
+distribution of the final code error in sweeps/nulls.txt. At 0385710 no null of the 3,000 ended
+more than 2 codes off, none ended with range_err and every search finished, the longest in 29
+periods.
+
+| corner | 0 codes | 1 code | 2 codes | more |
+|---|---|---|---|---|
+| tt | 457 | 498 | 45 | 0 |
+| ss_cold | 427 | 514 | 59 | 0 |
+| ff_hot | 466 | 512 | 22 | 0 |
+
+Planted fault
+-------------
+
+tests/faults/dac_bit4_cell_missing.patch changes the DAC's sheet generator so that a bit's unit
+cells form a bus only from four cells up, and regenerates xschem/dac.sch with it. Bit 4 is then
+drawn with one unit cell under its cascode of two, and carries 32.3 nA instead of 64.7 nA at tt.
+The model takes the halved bit from the DAC run, so its transfer steps back by 7 LSB wherever
+bit 4 sets (code 15 to 16, 47 to 48 and so on) and jumps by 9 LSB wherever it clears. Near such a
+step two codes far apart can both lie close to the null, and null_search can end on the wrong one. With the patch
+applied to a copy of the project, the model bench at tt gave null_err_codes = 7 (a gauge at
+40.4 Ohm, target 174, final 181) against 1 without it, while gain_err_pct stayed at 0.078%
+and range_errors at 0. The [[fault]] entry holds the patch to row model_null, and `signoff run
+signoff/alpine_gauge.toml --only faults` at 0385710 saw the row fail with 7 codes at all three
+corners.

@@ -49,7 +49,7 @@ the project's rows beside the locked ones.
 | dac_range | 66 Ohm or more | 83.9 Ohm | ss_cold | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
 | settling | 20 us | 9.83 us | ss_cold, 70 C | extracted core | CI run of 4b32ae6 |
 | supply_current | 400 uA | 201.7 uA | tt | extracted core | CI run of 4b32ae6 |
-| model_gain | 1% | not built (pending) |  | model |  |
+| model_gain | 1% | 0.082% (0.029 to 0.082) | tt | model, parameters from the extracted core | signoff sim in make nulls at 0385710 |
 | main_tt | 2 codes | 1 code | tt | extracted core | CI run of 4b32ae6 |
 | main | 2 codes | 1 code | tt and ff_hot | extracted core | CI run of 4b32ae6 |
 | stability | 45 deg or more | 79.15 deg (79.15 to 79.20) | tt | extracted core | CI run of 4b32ae6 |
@@ -62,6 +62,8 @@ the project's rows beside the locked ones.
 | phase_advance (own) | 100 ns or more | 202.4 ns | ff_hot | extracted core | CI run of 4b32ae6 |
 | offset_systematic (own) | within 13 uV | 2.01 uV (0.95 at ss_cold, 1.14 at tt) | ff_hot | extracted core | CI run of 4b32ae6 |
 | main_one_code (own) | 1 code | 1 code | tt and ff_hot | extracted core | CI run of 4b32ae6 |
+| model_null (own) | 2 codes | 1 code | every corner | model, parameters from the extracted core | signoff sim in make nulls at 0385710 |
+| model_reach_with_offset (own) | 0 cases | 0 cases | every corner | model, parameters from the extracted core | signoff sim in make nulls at 0385710 |
 
 The channel bench nulls a gauge 47.3 Ohm high and one 46.9 Ohm high, half a code apart at tt, and
 judges the worse of the two. At tt the two end on codes 185 and 185 against targets of 186 and 185,
@@ -98,6 +100,9 @@ beyond the locked corners (about 15 minutes) and records the figures in sweeps/c
 and ff_hot, SPREAD_JOBS runs at a time (2 unless set; each run takes about 5 to 6 minutes), and
 records every result in sweeps/spread.txt. At commit 29eea28 all 27 runs ended within one code
 of the target, 12 on it and 15 one code below.
+`make nulls` runs the model bench at the three corners and then nulls 1,000 gauges on the model at
+each, with 20 uV rms of seeded noise a held sample, and records the code errors in sweeps/nulls.txt
+(about 2.5 minutes). At commit 0385710 none of the 3,000 nulls ended more than 2 codes off.
 
 The project needs signoff, the sign-off command of this workplace, besides ngspice 45 with
 d_cosim and Icarus support, xschem, Icarus Verilog, Yosys, KLayout with its Python module
@@ -111,6 +116,7 @@ SIGNOFF OPEN means that all that failed stands in signoff/pending.
 | xschem/ | leaf schematics: bias, ota, dac, phases, gain_core |
 | spice/ | the levels above: gain_stage, alpine_gauge |
 | rtl/ | null_search |
+| model/ | the real-number model of the channel and the ADC's sign decision |
 | layout/ | the KLayout script that draws gain_core, and the one that draws its picture |
 | benches/ | ngspice testbenches and the bench models (bridge, ADC, co-simulation wrapper) |
 | scripts/ | measurement scripts run after or around the benches |
