@@ -139,5 +139,5 @@ step two codes far apart can both lie close to the null, and null_search can end
 applied to a copy of the project, the model bench at tt gave null_err_codes = 7 (a gauge at
 40.4 Ohm, target 174, final 181) against 1 without it, while gain_err_pct stayed at 0.078%
 and range_errors at 0. The [[fault]] entry holds the patch to row model_null, and `signoff run
-signoff/alpine_gauge.toml --only faults` at 0385710 saw the row fail with 7 codes at all three
+signoff/alpine_gauge.toml --only faults` at 4ec4602 saw the row fail with 7 codes at all three
 corners.
