@@ -112,6 +112,10 @@ Every search ended one code under its target or on it, as null_search keeps the 
 vout above vmm. The two offset cases ended within one code and without range_err at every corner.
 The model's reach at ss_cold, 83.85 Ohm, agrees with the dac bench's 83.9 Ohm there.
 
+On the schematic of gain_core (`signoff sim ... model --corner tt --schematic` at 082e5b3) the
+core has no wiring capacitance, so C_INN and C_SH_INN are 0. The transistor gain there is 69.875,
+the model's 69.892 and gain_err_pct 0.024%, with null_err_codes 1 and range_errors 0.
+
 Noisy nulls
 -----------
 
