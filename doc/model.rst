@@ -137,11 +137,12 @@ Planted fault
 tests/faults/dac_bit4_cell_missing.patch changes the DAC's sheet generator so that a bit's unit
 cells form a bus only from four cells up, and regenerates xschem/dac.sch with it. Bit 4 is then
 drawn with one unit cell under its cascode of two, and carries 32.3 nA instead of 64.7 nA at tt.
-The model takes the halved bit from the DAC run, so its transfer steps back by 7 LSB wherever
-bit 4 sets (code 15 to 16, 47 to 48 and so on) and jumps by 9 LSB wherever it clears. Near such a
-step two codes far apart can both lie close to the null, and null_search can end on the wrong one. With the patch
-applied to a copy of the project, the model bench at tt gave null_err_codes = 7 (a gauge at
-40.4 Ohm, target 174, final 181) against 1 without it, while gain_err_pct stayed at 0.078%
-and range_errors at 0. The [[fault]] entry holds the patch to row model_null, and `signoff run
-signoff/alpine_gauge.toml --only faults` at 4ec4602 saw the row fail with 7 codes at all three
-corners.
+The model takes the halved bit from the DAC run, so its transfer steps back by 7 LSB wherever bit 4
+sets (code 15 to 16, 47 to 48 and so on) and jumps by 9 LSB wherever it clears. Near such a step
+two codes far apart can both lie close to the null, and null_search can end on the wrong one. With
+the patch applied to a copy of the project, the model bench at tt gave null_err_codes = 7 (a gauge
+at 40.4 Ohm, target 174, final 181) against 1 without it, while gain_err_pct stayed at 0.078% and
+range_errors at 0. The [[fault]] entry holds the patch to row model_null. The patched run of
+`signoff run signoff/alpine_gauge.toml --only faults` at 4ec4602 saw the row fail with 7 codes at
+all three corners. That check's clean run of every row was stopped before it ended, so the faults
+check has given no verdict of its own yet.
