@@ -176,16 +176,19 @@ Logic
 
 null_search updates the code on the rising clk edge from the decision that the ADC latched in
 the phase 2 before. A search begins at code 128 and decides one bit a period from the MSB. Then
-fine steps move the code by one, up while vout is above vmm and down while it is below, until the
-sign changes, at most four steps. Each fine decision is a majority of five samples, taken as soon
-as three agree. The code never wraps, and range_err is asserted with done when a decision at code
-0 or 255 still points outward. A quiet search takes 14 periods. The design note "Logic benches"
-gives the testbench around the model, its cases and its figures.
+fine steps move the code by one on every sample, up while vout is above vmm and down while it is
+below. After four samples to reach the null, the walk dithers about it for 16 more, and the result
+is the rounded average of those 16 codes. That finds the null to within 2 codes with 20 uV rms of
+noise on a 12.9 uV code, where single decisions or short votes did not (design note "Nulling logic:
+at the noise limit and the least reach some nulls ended 3 codes off"). The code never wraps, and
+range_err is asserted with done when the walk pushed outward at code 0 or 255 in more than half of
+the 16 samples. A search takes 28 periods. The design note "Logic benches" gives the testbench
+around the model, its cases and its figures.
 
 | port | direction | meaning |
 |---|---|---|
 | clk | in | 2 kHz sample clock |
-| rst_n | in | asynchronous reset, active low; code goes to 128 |
+| rst_n | in | reset, active low, asserted at once and released on the second rising clk edge after it rises; code goes to 128 |
 | start | in | a search begins on the first rising clk edge that sees start high after it was low |
 | cmp | in | 1 when vout is above vmm |
 | code[7:0] | out | DAC code |

@@ -42,7 +42,7 @@ would from the DAC.
 Cases
 -----
 
-A noiseless null passes when it ends within 2 codes of its target in at most 33 periods, with
+A noiseless null passes when it ends within 2 codes of its target in at most 28 periods, with
 range_err as the twin calls for, and holds code, done and range_err for three periods after.
 
 | case | nulls | what is checked |
@@ -54,7 +54,7 @@ range_err as the twin calls for, and holds code, done and range_err for three pe
 | sweep over every code | 1024 | four nulls between every pair of codes, from 0.45 codes below code 0 to 0.45 above 255 |
 | N2 gauge and offset, slow reach | 2 | 66 Ohm with +300 uV and -66 Ohm with -300 uV, no range_err |
 | cmp stuck | 2 | cmp held at 0 ends at code 0, at 1 at code 255, both with range_err |
-| longest search | 3 | votes of 3 to 2 after the coarse search: four steps from code 100 to 104 in 33 periods, and the rails from 253 and 1 with range_err |
+| scripted decisions | 3 | three decisions up and two down in every five after the coarse search (or the reverse): from code 100 the window averages to 102, from 253 to 254 and from 1 to 0, with no wrap and no range_err, because the walk pushes on a rail in only 2 or 3 of the 16 samples |
 | non-monotonic DAC | 1968 | one code or every code from it up set 1 to 2 codes low, at codes 2, 64, 127, 128, 192 and 253, nulls every quarter code across it |
 | noise 20 uV rms | 1000 | seeded nulls uniform over codes 4 to 251, judged on the code alone |
 | start held high | 1 | a start level starts exactly one search |
@@ -68,45 +68,43 @@ Results
 -------
 
 Run by `signoff sim signoff/alpine_gauge.toml logic --corner tt` and `... reset --corner tt` at
-commit 253ae72. Every figure is from the model.
+commit 15b30a1. Every figure is from the model. Every search takes 28 periods.
 
-| case | nulls | misses | worst error | longest search | result |
-|---|---|---|---|---|---|
-| gauges low, targets below 128 | 7 | 0 | 1 code | 14 periods | pass |
-| gauges high, targets above 128 | 8 | 0 | 1 code | 14 periods | pass |
-| targets 0 and 255 | 4 | 0 | 1 code | 14 periods | pass |
-| targets -1 and 256 | 4 | 0 | 0 codes | 11 periods | pass |
-| sweep over every code | 1024 | 0 | 1 code | 14 periods | pass |
-| N2 gauge and offset, slow reach | 2 | 0 | 1 code | 14 periods | pass |
-| cmp stuck | 2 | 0 |  | 11 periods | pass |
-| longest search | 3 | 0 |  | 33 periods | pass |
-| non-monotonic DAC | 1968 | 0 | 2 codes | 14 periods | pass |
-| noise 20 uV rms | 1000 | 1 | 3 codes | 29 periods | miss |
-| start held high | 1 | 0 |  |  | pass |
-| restart during search | 1 | 0 |  | 14 periods | pass |
-| reset during search | 1 | 0 |  |  | pass |
+| case | nulls | misses | worst error | result |
+|---|---|---|---|---|
+| gauges low, targets below 128 | 7 | 0 | 1 code | pass |
+| gauges high, targets above 128 | 8 | 0 | 1 code | pass |
+| targets 0 and 255 | 4 | 0 | 1 code | pass |
+| targets -1 and 256 | 4 | 0 | 0 codes | pass |
+| sweep over every code | 1024 | 0 | 1 code | pass |
+| N2 gauge and offset, slow reach | 2 | 0 | 1 code | pass |
+| cmp stuck | 2 | 0 |  | pass |
+| scripted decisions | 3 | 0 |  | pass |
+| non-monotonic DAC | 1968 | 0 | 2 codes | pass |
+| noise 20 uV rms | 1000 | 0 | 2 codes | pass |
+| start held high | 1 | 0 |  | pass |
+| restart during search | 1 | 0 |  | pass |
+| reset during search | 1 | 0 |  | pass |
 
 | row | limit | figure | status |
 |---|---|---|---|
-| logic_bench | 0 cases | 1 case | missed, pending |
-| logic_null | 2 codes | 3 codes | missed, pending |
+| logic_bench | 0 cases | 0 cases | met |
+| logic_null | 2 codes | 2 codes | met |
 | logic_reset | 0 bits | 0 bits in 48 checks | met |
 
-Of the 1000 noisy nulls 417 ended on their target, 481 one code off, 101 two codes off and one 3
-codes off. The same bench with 10 000 noisy nulls left 45 nulls 3 codes off and none further (a
-run of the bench at commit 253ae72 with NOISY_NULLS set to 10 000). The design note "Nulling
-logic: at the noise limit and the least reach some nulls end 3 codes off" gives the cause. The
-voting of null_search is still open, so rows logic_bench and logic_null stay in signoff/pending.
+Of the 1000 noisy nulls 613 ended on their target, 376 one code off, 11 two codes off and none
+further. The first search, whose fine steps were votes of five samples that stopped at the first
+reversal, left one of them 3 codes off, and the design note "Nulling logic: at the noise limit and
+the least reach some nulls ended 3 codes off" gives the cause and the fix.
 
 Planted fault
 -------------
 
-tests/faults/null_search_majority_two.patch decides each fine vote as soon as two samples agree,
-as if the majority of five were half of five rounded down. On the same commit with the patch
-applied, the logic bench fails two cases. The longest search ends at code 101 instead of 104 and
-at 254 without range_err instead of at 255, and 7 of the 1000 noisy nulls end 3 codes off. The
-entry in signoff/alpine_gauge.toml can't catch it yet, because logic_bench already fails without
-the fault. signoff says so, and the fault stands in signoff/pending.
+tests/faults/null_search_sum_narrow.patch declares the sum of the fine walk's window 11 bits wide,
+where sixteen 8-bit codes need 12. The sum wraps once the window's codes average more than 127. On
+commit 15b30a1 with the patch applied the logic bench fails 7 cases, with codes up to 129 from
+their targets (code_err_max 129), and the fault entry in signoff/alpine_gauge.toml names row
+logic_bench.
 
 Reset bench
 -----------
