@@ -2,6 +2,7 @@
 """Whole-channel run: null a pre-strained gauge with null_search acting, then hold a strain step."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -90,11 +91,12 @@ def header_lines():
     return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
 
 
-def sweep_deck(prestrain):
-    """The dac bench's own deck with the pre-strained gauge in its bridge."""
+def sweep_deck(prestrain, output="dac_transfer.txt"):
+    """The dac bench's own deck with the pre-strained gauge in its bridge, writing its transfer to output."""
     deck = (ROOT / "benches" / "dac.sp").read_text()
     for old, new in (("\n.include bridge.inc\n", f'\n.include "{ROOT}/benches/bridge.inc"\n'),
-                     ("\nxbridge bp bn 0 bridge\n", f"\nxbridge bp bn 0 bridge dr={prestrain:g}\n")):
+                     ("\nxbridge bp bn 0 bridge\n", f"\nxbridge bp bn 0 bridge dr={prestrain:g}\n"),
+                     ("\nwrdata dac_transfer.txt ", f"\nwrdata {output} ")):
         if deck.count(old) != 1:
             raise SystemExit(f"benches/dac.sp no longer has the line {old.strip()!r} that this bench changes")
         deck = deck.replace(old, new)
@@ -251,10 +253,9 @@ def parse_arguments(argv):
 
 
 def null_once(index, prestrain, folder):
-    simulate(f"sweep_{index}", sweep_deck(prestrain), folder)
     transfer_file = folder / f"dac_transfer_{index}.txt"
+    simulate(f"sweep_{index}", sweep_deck(prestrain, transfer_file.name), folder)
     try:
-        (folder / "dac_transfer.txt").replace(transfer_file)
         transfer = list(enumerate(dac_transfer.read_transfer(transfer_file)))
         target = target_code(transfer)
     except (OSError, ValueError) as error:
@@ -280,10 +281,13 @@ def main(argv=None):
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
 
-    try:
-        runs = [null_once(index, prestrain, folder) for index, prestrain in enumerate(prestrains, 1)]
-    except SimulationFailed as error:
-        raise SystemExit(str(error))
+    # The pre-strains run side by side, one ngspice each, because each takes about 10 minutes.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(prestrains)) as pool:
+        futures = [pool.submit(null_once, index, prestrain, folder) for index, prestrain in enumerate(prestrains, 1)]
+        try:
+            runs = [future.result() for future in futures]
+        except SimulationFailed as error:
+            raise SystemExit(str(error))
 
     for index, run in enumerate(runs, 1):
         print(f"prestrain_ohm_{index} = {run['prestrain_ohm']:g}")

@@ -138,6 +138,11 @@ class Decks(unittest.TestCase):
         self.assertIn("\nxbridge bp bn 0 bridge dr=-65.3\n", deck)
         self.assertNotIn("\nxbridge bp bn 0 bridge\n", deck)
 
+    def test_sweep_writes_its_own_transfer(self):
+        deck = channel.sweep_deck(-65.3, "dac_transfer_2.txt")
+        self.assertIn("\nwrdata dac_transfer_2.txt ", deck)
+        self.assertNotIn("\nwrdata dac_transfer.txt ", deck)
+
     def test_channel_carries_the_prestrain_and_its_output(self):
         deck = channel.channel_deck(46.9, "channel_2.txt")
         self.assertIn("xbridge bp bn 0 step bridge_step dr=46.9 dstep=4.2\n", deck)
