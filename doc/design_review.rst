@@ -70,10 +70,12 @@ Each status in this section and the next is from the CI run of commit 4fb1a4e, o
      - The fine steps wrapped from 255 to 0 and an out-of-range gauge was not reported.
      - serious
      - The fine steps stop at 0 and 255, and range_err is asserted with done when the search
-       ends at a rail with cmp pointing outward.
-     - The logic bench around the model (targets -1, 0, 255, 256, cmp stuck at 0 and at 1)
-       passes these cases, and the reset bench (row logic_reset) is met, both at commit 253ae72.
-       Rows logic_bench and logic_null are pending on the noise case (see N4).
+       ends at a rail with cmp pointing outward (with the averaged walk of L1: when the walk
+       pushes outward at a rail in more than half of its 16 samples).
+     - The logic bench around the model: targets -1 and 256 end at the rail with range_err,
+       targets 0 and 255 without, and cmp stuck at 0 and at 1 ends at code 0 and 255 with
+       range_err (rows logic_bench and logic_null); the reset bench (row logic_reset). Met in the
+       CI run of commit 2d8ec5c: the four nulls past and inside the rails and both stuck comparators end as required, logic_bench 0 failed cases, logic_null 2 codes, logic_reset 0 unknown bits in 48 checks.
    * - R8
      - Phase-1 settling did not follow from the plan's numbers.
      - moderate
@@ -114,9 +116,9 @@ Cases of the second reading
        with 300 uV of offset of the same sign needs 78 Ohm of reach.
      - serious
      - The DAC unit is sized for 78 Ohm of reach at its worst corner.
-     - Rows dac_range and dac_reach_margin. Met: 83.9 Ohm at ss_cold. The logic bench's case N2
-       on the model nulls 66 Ohm with 300 uV of offset of the same sign at 83.9 Ohm of reach,
-       both signs, and row model_reach_with_offset does the same at every corner's own reach.
+     - Rows dac_range and dac_reach_margin: 83.9 Ohm at ss_cold. The logic bench's case N2
+       (66 Ohm with 300 uV of offset of the same sign at 83.9 Ohm of reach, both signs) and row
+       model_reach_with_offset (the same at every corner's own reach): met, the logic bench's pair within one code and without range_err, and no range_err at any corner.
    * - N3
      - The beta multiplier's current is lowest with fast transistors and slow resistors at
        0 C, a crossing that no locked corner takes.
@@ -128,10 +130,11 @@ Cases of the second reading
      - At the slow corner one code is about 14 uV against about 12 uV rms of noise, so single
        noisy decisions can end a null 3 codes off.
      - serious
-     - Each fine step is decided by a majority of five samples.
-     - The logic bench around the model nulls 1000 targets with 20 uV rms of seeded noise at
-       12.9 uV a code (1.55 codes rms). At commit 253ae72 one ended 3 codes off, and 45 of
-       10 000 in a longer run. Open: rows logic_bench and logic_null are pending on the voting.
+     - First each fine step was a vote of five samples. That still left about 1 null in 230
+       three codes off at the noise row's limit (L1), so the fine walk now averages 16 samples.
+     - The logic bench nulls 1000 seeded targets with 20 uV rms of noise at 12.9 uV a code
+       (1.55 codes rms), rows logic_bench and logic_null; make nulls records 1000 more at each
+       corner's own figures (sweeps/nulls.txt). Met in the CI run of commit 2d8ec5c: of the logic bench's 1000 noisy nulls 613 end on the target, 376 one code off, 11 two codes off and none further, and make nulls leaves none of its 3000 more than one code off.
 
 Findings of the review of the first cut
 ---------------------------------------
@@ -204,9 +207,9 @@ with gain_core extracted and the other blocks from their schematics.
        the clock edges, so a 7.3 mV step reads the gain only to 0.4%. The bench now steps the
        gauge by 42 Ohm (73 mV held), which reads the same gain within 0.04 from 1 us down to
        0.1 us at every corner. The design note "Time step of the gain bench" has the table.
-     - Rows gain and offset_systematic, and later model_gain: gain met, 69.75 to 69.80 V/V over the
+     - Rows gain, offset_systematic and model_gain: gain met, 69.75 to 69.80 V/V over the
        corners at the converged step; offset_systematic as S2; model_gain met, 0.029 to 0.082%
-       over the corners (make nulls at 0385710).
+       over the corners (CI run of commit 2d8ec5c).
    * - D1
      - The kit's recommended rule MIM.gR flags more than 174,800 um2 of MIM. Full-size dummy
        units around the array would have taken gain_core to about 205,000 um2.
@@ -217,7 +220,9 @@ with gain_core extracted and the other blocks from their schematics.
      - DRC of gain_core in signoff/gain_core.toml: no violation, with 162,138 um2 of MIM in
        gain_core. The channel as netlisted holds about 295,100 um2 of MIM (304,100 with gain_core's
        dummy strips), so Cc and the decoupling must still leave MIM or shrink before the ota or the
-       bias is drawn.
+       bias is drawn. The datasheet states the total against the rule and the plan (Cc of the
+       amplifier and the decoupling on MOS, the sample-and-hold's Cc near 10 pF), which would
+       leave about 172,200 um2; see also L4.
    * - D2
      - The offset target of the first cut was the tt figure of vos_uv, which also holds the
        DAC's half code at code 128, so a bound on it would pass 24 uV at ff_hot and fail
@@ -225,3 +230,60 @@ with gain_core extracted and the other blocks from their schematics.
      - serious
      - As S2, the project row reads vout/70 - v(bp,bn) from the gain bench.
      - As S2: met, as S2.
+
+Findings of the reading of the model, the logic and the flow
+------------------------------------------------------------
+
+The model, the logic's benches and the flow were read as the first cut was: the testbenches, the
+logs of their runs, and hand or Python counts of the cases that they could miss. Each status is
+from the CI run of commit 2d8ec5c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - L1
+     - With the noise row's limit on every held sample (20 uV rms) and the least reach that the
+       nulling range allows (12.9 uV a code), fine votes of five that stop at the first reversal
+       end about 1 null in 230 three codes off: a wrong vote 2 codes below the null ends the
+       walk there. The logic bench met it in 1 of 1000 seeded nulls, 45 of 10 000 in a longer run.
+     - serious
+     - The fine walk moves one code on every sample and the result is the rounded average of its
+       last 16 codes, after 4 samples to reach the null. A search takes 28 periods. Design note
+       "Nulling logic: at the noise limit and the least reach some nulls ended 3 codes off".
+     - Rows logic_bench and logic_null: met, 0 failed cases and 2 codes at most; of 1000 noisy nulls 11 end 2 codes off and none further (10 000 in a longer run at commit 15b30a1: 75 two codes off, none further).
+   * - L2
+     - rst_n cleared every register directly. A release within a register's removal window of a
+       rising clk edge lets some registers leave reset on that edge and others one period later,
+       so the search can start with a state and a code that do not belong together.
+     - moderate
+     - rst_n is asserted at once and released through two registers on clk.
+     - Row logic_reset (no unknown output after reset): met, 0 of 11 bits. The flow times the synchroniser's
+       release as recovery and removal in rows flow_setup and flow_hold.
+   * - L3
+     - The logic's inputs come with the bench's 10 ns edges, beyond the 2.51 ns slew limit of the
+       kit's Liberty, so the first cell behind clk, cmp, rst_n and start is timed by
+       extrapolation.
+     - minor
+     - None in the block. The chip's own drivers set these edges, which the top level must settle.
+     - Design note "Closing null_search in the stock OpenROAD flow"; no row judges slew.
+   * - L4
+     - MIM.gR is a limit per chip. gain_core alone holds 162,138 um2 of its 174,800 um2, so a chip
+       with a second channel breaks the rule with the cores alone, whatever Cc and the decoupling
+       become.
+     - serious for the chip
+     - The plan for one channel is in the datasheet (Cc and decoupling to MOS, the sample-and-hold's
+       Cc near 10 pF). More channels need C1 off MIM or a waiver of the rule.
+     - The datasheet's section on area and MIM; not judged by a row.
+   * - L5
+     - The model's bridge is linear (25 uA times the gauge error), 0.33% above the bench's bridge
+       at 66 Ohm, and it leaves out the 49 fF between a_inn and c1d_bot, about 0.05% of gain.
+     - minor
+     - Kept, since both lie far inside the model row's 1%. The model bench compares the gain at
+       the gain bench's own step, where the linear bridge cancels.
+     - Row model_gain: met, 0.029 to 0.082% over the corners.

@@ -3,7 +3,7 @@ Closing null_search in the stock OpenROAD flow
 
 null_search is taken from its SystemVerilog to a routed layout by OpenROAD-flow-scripts with the
 ihp-sg13g2 platform, unchanged, from the settings in flow/config.mk. Yosys reads the RTL through
-its slang frontend. The logic comes out as 261 cells (28 registers) in 3491 um2 on a die of 160
+its slang frontend. The logic comes out as 452 cells (41 registers) in 6213 um2 on a die of 160
 by 160 um. The core is 120 um on a side, because the platform's power ring wants 100 um or more.
 ``scripts/flow.py`` runs the flow on 2 cores, times the final database at the slow and the fast
 corner, and prints three figures, which the rows flow_setup, flow_hold and flow_drc judge. Run
@@ -67,7 +67,8 @@ For the figures, flow/sta.tcl runs in one openroad session for each corner. It r
 Liberty, the final database 6_final.odb, the SDC from the repository (not the flow's rewritten
 copy), propagated clocks and the SPEF that the flow's final step extracts from the routing with
 OpenRCX and the platform's rules (rcx_patterns.rules). Those rules have one RC corner, so the same
-parasitics serve both corners. Every driver is annotated. The setup figure is the worst of setup
+parasitics serve both corners. report_parasitic_annotation finds 7 drivers without parasitics in
+the CI run of commit 2d8ec5c, which the script reports in its log and does not judge. The setup figure is the worst of setup
 and recovery slack over both corners, and the hold figure the worst of hold and removal slack.
 Route violations are the count in the detailed router's metrics (5_2_route.json), which must
 agree with the violations listed in its DRC report (5_route_drc.rpt). A report that is missing,
@@ -103,8 +104,8 @@ The remaining settings follow the platform's known traps on this machine.
 Figures
 -------
 
-From ``signoff sim signoff/alpine_gauge.toml flow --corner tt`` at commit 615fa56, on the routed
-layout with extracted parasitics. The flow took 77 s on 2 cores.
+From the CI run of commit 2d8ec5c, on the routed layout with extracted parasitics. The flow took
+161 s on 2 cores there, beside the other benches (77 s alone at commit 615fa56).
 
 .. list-table::
    :header-rows: 1
@@ -114,23 +115,23 @@ layout with extracted parasitics. The flow took 77 s on 2 cores.
      - fast
      - row, limit
    * - setup slack
-     - 997.114 ns
-     - 998.426 ns
+     - 996.882 ns
+     - 998.318 ns
      - flow_setup, 0 ns or more
    * - hold slack
-     - 0.299 ns
-     - 0.126 ns
+     - 0.301 ns
+     - 0.127 ns
      - flow_hold, 0 ns or more
    * - route violations
      - 0
      -
      - flow_drc, 0
 
-The worst setup path runs from the register of code[2] to its port at the slow corner, where it
-arrives 2.89 ns after the edge (2.2 ns of that is the clock tree behind a 10 ns edge). The worst
-hold path is the synchroniser's first stage into its second at the fast corner. The flow put
-delay cells behind the start input, because its minimum delay of 0 meets a clock latency of 1.3 ns
-at the fast corner.
+The worst setup path runs from the register of code[7] to its port at the slow corner, within the
+1 us that the code has to reach the DAC. The worst hold path is the synchroniser's first stage
+into its second at the fast corner. The release of the synchroniser reaches every other register
+with almost a whole period of recovery slack. The flow put delay cells behind the start input,
+because its minimum delay of 0 meets a clock latency of about 1.3 ns at the fast corner.
 
 What is not covered
 -------------------

@@ -67,8 +67,8 @@ range_err.
 Results
 -------
 
-Run by `signoff sim signoff/alpine_gauge.toml logic --corner tt` and `... reset --corner tt` at
-commit 15b30a1. Every figure is from the model. Every search takes 28 periods.
+From the CI run of commit 2d8ec5c, which ran the logic and reset benches once each. Every figure is
+from the model. Every search takes 28 periods.
 
 | case | nulls | misses | worst error | result |
 |---|---|---|---|---|
@@ -104,7 +104,7 @@ tests/faults/null_search_sum_narrow.patch declares the sum of the fine walk's wi
 where sixteen 8-bit codes need 12. The sum wraps once the window's codes average more than 127. On
 commit 15b30a1 with the patch applied the logic bench fails 7 cases, with codes up to 129 from
 their targets (code_err_max 129), and the fault entry in signoff/alpine_gauge.toml names row
-logic_bench.
+logic_bench. The faults check of the CI run of commit 2d8ec5c caught it with 7 failed cases.
 
 Reset bench
 -----------

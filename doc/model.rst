@@ -90,16 +90,15 @@ bench"). It then runs two Icarus testbenches with the parameters as -P overrides
 Results
 -------
 
-These figures come from `make nulls` at commit 0385710, which runs `signoff sim
-signoff/alpine_gauge.toml model --corner tt,ss_cold,ff_hot -j 2` (record in sweeps/nulls.txt).
-gain_core is the extracted layout (capacitance only), and bias, ota, dac and phases are their
-schematics. The run time is the bench's own wall time with two corners running at a time.
+These figures come from the CI run of commit 2d8ec5c, in which the model bench ran at the three
+corners. gain_core is the extracted layout (capacitance only), and bias, ota, dac and phases are
+their schematics. The run time is the bench's own wall time, beside the other benches of the run.
 
 | corner | gain (transistors) | gain_model | gain_err_pct | null_err_codes | range_errors | reach_ohm (model) | run time |
 |---|---|---|---|---|---|---|---|
-| tt | 69.754 | 69.811 | 0.082 | 1 | 0 | 103.1 | 65 s |
-| ss_cold | 69.802 | 69.822 | 0.029 | 1 | 0 | 83.85 | 70 s |
-| ff_hot | 69.748 | 69.798 | 0.072 | 1 | 0 | 127.2 | 66 s |
+| tt | 69.754 | 69.811 | 0.082 | 1 | 0 | 103.1 | 74 s |
+| ss_cold | 69.802 | 69.822 | 0.029 | 1 | 0 | 83.85 | 76 s |
+| ff_hot | 69.748 | 69.798 | 0.072 | 1 | 0 | 127.2 | 64 s |
 
 | corner | C1 | C2 | C_INN | C_SH | A0 | LSB current | VOS |
 |---|---|---|---|---|---|---|---|
@@ -108,8 +107,9 @@ schematics. The run time is the bench's own wall time with two corners running a
 | ff_hot | 94.32 pF | 1.3492 pF | 1.232 pF | 3.593 pF | 44536 | 5.062 nA | 2.01 uV |
 
 The two op-amps are one design on equal bias currents, so A0_AMP and A0_SH agree to five digits.
-Every search ended one code under its target or on it, as null_search keeps the last code with
-vout above vmm. The two offset cases ended within one code and without range_err at every corner.
+Every search ended on its target or one code from it. Without noise the fine walk dithers between
+the two codes around the null and its rounded average is the upper one. The two offset cases ended
+within one code and without range_err at every corner.
 The model's reach at ss_cold, 83.85 Ohm, agrees with the dac bench's 83.9 Ohm there.
 
 On the schematic of gain_core (`signoff sim ... model --corner tt --schematic` at 082e5b3) the
@@ -139,10 +139,9 @@ cells form a bus only from four cells up, and regenerates xschem/dac.sch with it
 drawn with one unit cell under its cascode of two, and carries 32.3 nA instead of 64.7 nA at tt.
 The model takes the halved bit from the DAC run, so its transfer steps back by 7 LSB wherever bit 4
 sets (code 15 to 16, 47 to 48 and so on) and jumps by 9 LSB wherever it clears. Near such a step
-two codes far apart can both lie close to the null, and null_search can end on the wrong one. With
-the patch applied to a copy of the project, the model bench at tt gave null_err_codes = 7 (a gauge
-at 40.4 Ohm, target 174, final 181) against 1 without it, while gain_err_pct stayed at 0.078% and
-range_errors at 0. The [[fault]] entry holds the patch to row model_null. The patched run of
-`signoff run signoff/alpine_gauge.toml --only faults` at 4ec4602 saw the row fail with 7 codes at
-all three corners. That check's clean run of every row was stopped before it ended, so the faults
-check has given no verdict of its own yet.
+two codes far apart can both lie close to the null, and null_search can end on the wrong one.
+The code then no longer tells the gauge's pre-strain, although the residual at the input stays
+small. The [[fault]] entry holds the patch to row model_null. In the CI run of commit 2d8ec5c the
+faults check caught it with 8 codes at every corner (gain_err_pct does not move, and range_errors
+stays 0). Before the fine walk averaged its samples, a copy of the project with the patch gave
+7 codes at tt (a gauge at 40.4 Ohm, target 174, final 181).

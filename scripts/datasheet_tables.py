@@ -27,7 +27,7 @@ SOURCES = {
     "dac_mismatch": "transistors (bias and DAC)",
     "startup": "transistors (bias)",
     "phases": "transistors (phase generator)",
-    "model": "model from block runs, against transistors",
+    "model": "model with the corner's block figures",
     "logic": "logic around the model",
     "reset": "logic",
     "flow": "routed logic",

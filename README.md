@@ -31,53 +31,64 @@ on both inputs. The design notes in doc/ explain the blocks, and the datasheet t
 
 ## Results
 
-Each figure is the worst over the locked corners (tt: 3.0 V, 37 C; ss_cold: ss, 2.8 V, 0 C, wcs
-passives; ff_hot: ff, 3.3 V, 70 C, bcs passives) from the CI run of commit 4b32ae6 (`.ci/run` in a
-clean clone with an empty HOME, exit 0 in 1050 s on 8 cores, SIGNOFF OPEN). gain_core is drawn
-(layout/gain_core.py), and every row reads its extraction (capacitance only) with bias, ota, dac and
-phases from their schematics; that is the netlist column's "extracted core". signoff prints "met on
-the schematic" for these rows, because bias, ota, dac and phases have no layout. Rows marked own are
-the project's rows beside the locked ones.
+Every figure below comes from the CI run of commit 2d8ec5c (`.ci/run` in a clean clone with an
+empty HOME, exit 0 in 1212 s on 8 cores). Its verdict is SIGNOFF PASS for the channel's
+configuration (signoff/alpine_gauge.toml) and SIGNOFF OPEN for gain_core's (signoff/gain_core.toml),
+whose one row stays in signoff/pending until bias, ota, dac and phases are drawn. gain_core is drawn
+(layout/gain_core.py), and every row that simulates it reads its extraction (capacitance only),
+with bias, ota, dac and phases from their schematics. signoff prints "met on the schematic" for
+those rows, because the other four blocks have no layout. The columns give the least figure, the
+one at tt and the greatest over the locked corners (tt: 3.0 V, 37 C; ss_cold: ss, 2.8 V, 0 C, wcs
+passives; ff_hot: ff, 3.3 V, 70 C, bcs passives) and the conditions that signoff adds. Rows marked
+own are the project's rows beside the specification's.
 
-| row | limit | worst figure | corner | netlist | run |
-|---|---|---|---|---|---|
-| gain | 67.9 to 72.1 V/V | 69.75 V/V (69.75 to 69.80) | ff_hot | extracted core | CI run of 4b32ae6 |
-| offset | mean plus 3 sigma within 300 uV | -11.3 uV | tt, 30 mismatch samples | extracted core | CI run of 4b32ae6 |
-| noise | 20 uV rms | 17.96 uV rms (.noise estimate) | ff_hot, 70 C | extracted core | CI run of 4b32ae6 |
-| noise_stretch (stretch) | 10 uV rms | 17.96 uV rms, missed | ff_hot, 70 C | extracted core | CI run of 4b32ae6 |
-| dnl | 0.75 LSB | 0.097 LSB | ff_hot | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
-| dac_range | 66 Ohm or more | 83.9 Ohm | ss_cold | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
-| settling | 20 us | 9.83 us | ss_cold, 70 C | extracted core | CI run of 4b32ae6 |
-| supply_current | 400 uA | 201.7 uA | tt | extracted core | CI run of 4b32ae6 |
-| model_gain | 1% | 0.082% (0.029 to 0.082) | tt | model, parameters from the extracted core | signoff sim in make nulls at 0385710 |
-| main_tt | 2 codes | 1 code | tt | extracted core | CI run of 4b32ae6 |
-| main | 2 codes | 1 code | tt and ff_hot | extracted core | CI run of 4b32ae6 |
-| stability | 45 deg or more | 79.15 deg (79.15 to 79.20) | tt | extracted core | CI run of 4b32ae6 |
-| startup | 50 us | 25.6 us | ss_cold | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
-| logic_bench, logic_null, logic_reset | 0 cases, 2 codes, 0 bits | not built (pending) |  | model |  |
-| flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 | 997.1 ns, 0.126 ns, 0 violations | slow (setup), fast (hold), standard-cell corners | routed null_search, OpenRCX parasitics | signoff sim flow at 615fa56 |
-| logic_bench, logic_null | 0 cases, 2 codes | 1 case, 3 codes, missed (pending): 1 of 1000 noisy nulls 3 codes off | tt | model | signoff sim at 253ae72 |
-| logic_reset | 0 bits | 0 bits | tt | the logic alone | signoff sim at 253ae72 |
-| flow_setup, flow_hold, flow_drc | 0 ns, 0 ns, 0 | not built (pending) |  |  |  |
-| dnl_mismatch (own) | 0.75 LSB | 0.334 LSB | tt, 30 mismatch samples | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
-| dac_reach_margin (own) | 78 Ohm or more | 83.9 Ohm | ss_cold | schematic (no gain_core in the bench) | CI run of 4b32ae6 |
-| phase_gap (own) | 200 ns or more | 304.5 ns | ff_hot | extracted core | CI run of 4b32ae6 |
-| phase_advance (own) | 100 ns or more | 202.4 ns | ff_hot | extracted core | CI run of 4b32ae6 |
-| offset_systematic (own) | within 13 uV | 2.01 uV (0.95 at ss_cold, 1.14 at tt) | ff_hot | extracted core | CI run of 4b32ae6 |
-| main_one_code (own) | 1 code | 1 code | tt and ff_hot | extracted core | CI run of 4b32ae6 |
-| model_null (own) | 2 codes | 1 code | every corner | model, parameters from the extracted core | signoff sim in make nulls at 0385710 |
-| model_reach_with_offset (own) | 0 cases | 0 cases | every corner | model, parameters from the extracted core | signoff sim in make nulls at 0385710 |
+<!-- rows: written by scripts/datasheet_tables.py, do not edit by hand -->
+
+From the CI run of commit 2d8ec5c.
+
+| row | limit | least | tt | greatest | unit | worst at | from | status |
+|---|---|---|---|---|---|---|---|---|
+| gain | 67.9 to 72.1 | 69.75 | 69.75 | 69.8 | V/V | ff_hot | transistors, core extracted | met |
+| offset | within +/-300 | -11.29 | -7.818 | -4.348 | uV | tt, 30 mismatch samples, mean +/- 3 sigma | transistors, core extracted | met |
+| noise | at most 20 | 16.93 | 17.41 | 17.96 | uV rms | ff_hot temp=70 | transistors, core extracted (.noise estimate) | met |
+| noise_stretch | at most 10 | 16.93 | 17.41 | 17.96 | uV rms | ff_hot temp=70 | transistors, core extracted (.noise estimate) | missed (stretch row, gates nothing) |
+| dnl | at most 0.75 | 0.09145 | 0.09248 | 0.09728 | LSB | ff_hot | transistors (bias and DAC) | met |
+| dac_range | at least 66 | 83.9 | 103.2 | 127.3 | Ohm | ss_cold | transistors (bias and DAC) | met |
+| settling | at most 20 | 6.319 | 7.832 to 8.124 | 9.83 | us | ss_cold temp=70 | transistors, core extracted | met |
+| supply_current | at most 400 | 201.7 | 201.7 | 201.7 | uA | tt | transistors, core extracted | met |
+| model_gain | at most 1 | 0.02874 | 0.08215 | 0.08215 | % | tt | model with the corner's block figures | met |
+| main_tt | at most 2 | 1 | 1 | 1 | codes | tt | transistors and logic, core extracted | met |
+| main | at most 2 | 1 | 1 | 1 | codes | tt | transistors and logic, core extracted | met |
+| stability | at least 45 | 79.15 | 79.15 | 79.2 | deg | tt | transistors, core extracted | met |
+| startup | at most 50 | 15.91 | 20.67 | 25.59 | us | ss_cold | transistors (bias) | met |
+| logic_bench | at most 0 | 0 | 0 | 0 | cases | tt | logic around the model | met |
+| logic_null | at most 2 | 2 | 2 | 2 | codes | tt | logic around the model | met |
+| logic_reset | at most 0 | 0 | 0 | 0 | bits | tt | logic | met |
+| flow_setup | at least 0 | 996.9 | 996.9 | 996.9 | ns | tt | routed logic | met |
+| flow_hold | at least 0 | 0.1273 | 0.1273 | 0.1273 | ns | tt | routed logic | met |
+| flow_drc | at most 0 | 0 | 0 | 0 | violations | tt | routed logic | met |
+| dnl_mismatch (own) | at most 0.75 | -0.03153 | 0.1513 | 0.3342 | LSB | tt, 30 mismatch samples, mean +/- 3 sigma | transistors (bias and DAC) | met |
+| dac_reach_margin (own) | at least 78 | 83.9 | 103.2 | 127.3 | Ohm | ss_cold | transistors (bias and DAC) | met |
+| phase_gap (own) | at least 200 | 304.5 | 370.5 | 443.8 | ns | ff_hot | transistors (phase generator) | met |
+| phase_advance (own) | at least 100 | 202.4 | 246.6 | 295.7 | ns | ff_hot | transistors (phase generator) | met |
+| offset_systematic (own) | within +/-13 | 0.953 | 1.14 | 2.013 | uV | ff_hot | transistors, core extracted | met |
+| main_one_code (own) | at most 1 | 1 | 1 | 1 | codes | tt | transistors and logic, core extracted | met |
+| model_null (own) | at most 2 | 1 | 1 | 1 | codes | tt | model with the corner's block figures | met |
+| model_reach_with_offset (own) | at most 0 | 0 | 0 | 0 | cases | tt | model with the corner's block figures | met |
+
+<!-- end of rows -->
 
 The channel bench nulls a gauge 47.3 Ohm high and one 46.9 Ohm high, half a code apart at tt, and
-judges the worse of the two. At tt the two end on codes 185 and 185 against targets of 186 and 185,
-at ss_cold on their targets (199 and 198), and at ff_hot on 174 and 174 against 175 and 174; each
-then holds a 400-microstrain step as 7.27 mV. In mismatch sample 24 of the offset row ngspice
-stopped at the first clock edge on the bench's own time grid and on a 0.7 us grid, and the run on a
-0.5 us grid gave -7.18 uV (design note "Channel runs: ngspice stops at the first clock edge").
-Everything not built or not met is listed in signoff/pending, which CI prints.
+judges the worse of the two. At tt the two end on code 186 against targets of 186 and 185, at
+ss_cold on 200 and 199 against 199 and 198, and at ff_hot on 175 and 175 against 175 and 174. With
+no noise the fine walk dithers between the two codes around the null, and its rounded average is
+the upper one. Each null then holds a 400-microstrain step as 7.27 mV. In mismatch sample 24 of the
+offset row ngspice stopped at the first clock edge on the bench's own time grid and on a 0.7 us
+grid, and the run on a 0.5 us grid finished (design note "Channel runs: ngspice stops at the first
+clock edge"). signoff/pending lists everything not built or not met.
 
-gain_core as drawn: size and MIM as layout/gain_core.py prints them at commit 29eea28, the rest
-from gain_core's sign-off (signoff/gain_core.toml) in the same CI run:
+gain_core as drawn: size and MIM as layout/gain_core.py prints them, the rest from gain_core's
+sign-off (signoff/gain_core.toml) in the same CI run:
 
 | quantity | drawn | plan's estimate |
 |---|---|---|
@@ -94,6 +105,7 @@ from gain_core's sign-off (signoff/gain_core.toml) in the same CI run:
     make layout   # draws gain_core into build/layout/gain_core.gds
     make flow     # null_search through the stock OpenROAD flow in build/flow, with its slacks and route violations
     make test     # what CI runs
+    make datasheet RUN='CI run of commit 1234abc'   # the datasheet's plots and table of rows from build/signoff
 
 `make test` netlists the xschem leaves, compiles the logic, draws gain_core, runs the measurement
 scripts' unit tests, the loop bench's Middlebrook lines on a loop of known gain and phase, and the
