@@ -121,15 +121,19 @@ Noisy nulls
 
 `make nulls` then nulls 1,000 gauges spread evenly over -66 to +66 Ohm at each corner's
 parameters, with 20 uV rms a held sample (the noise row's limit) and seed 2026, and records the
-distribution of the final code error in sweeps/nulls.txt. At 0385710 no null of the 3,000 ended
-more than 2 codes off, none ended with range_err and every search finished, the longest in 29
-periods.
+distribution of the final code error in sweeps/nulls.txt. At commit e72f337 (the code of the CI
+run of 2d8ec5c) no null of the 3,000 ended more than one code off, none ended with range_err and
+every search took its 28 periods.
 
 | corner | 0 codes | 1 code | 2 codes | more |
 |---|---|---|---|---|
-| tt | 457 | 498 | 45 | 0 |
-| ss_cold | 427 | 514 | 59 | 0 |
-| ff_hot | 466 | 512 | 22 | 0 |
+| tt | 712 | 288 | 0 | 0 |
+| ss_cold | 689 | 311 | 0 | 0 |
+| ff_hot | 758 | 242 | 0 | 0 |
+
+With the earlier fine walk of votes of five (make nulls at 0385710) 22 to 59 nulls of each 1000
+ended 2 codes off. A code at the corners is 16 to 25 uV, larger than the 12.9 uV of the logic
+bench, so the same 20 uV of noise counts for less here.
 
 Planted fault
 -------------

@@ -118,7 +118,7 @@ records every result in sweeps/spread.txt. At commit 29eea28 all 27 runs ended w
 of the target, 12 on it and 15 one code below.
 `make nulls` runs the model bench at the three corners and then nulls 1,000 gauges on the model at
 each, with 20 uV rms of seeded noise a held sample, and records the code errors in sweeps/nulls.txt
-(about 2.5 minutes). At commit 0385710 none of the 3,000 nulls ended more than 2 codes off.
+(about 2.5 minutes). At commit e72f337 none of the 3,000 nulls ended more than one code off.
 
 The project needs signoff, the sign-off command of this workplace, besides ngspice 45 with
 d_cosim and Icarus support, xschem, Icarus Verilog, Yosys with read_slang, OpenROAD and
