@@ -10,7 +10,8 @@ run that covers it, and its status after the CI run named in each section.
 Findings of the first review
 ----------------------------
 
-Each status in this section and the next is from the CI run of commit 4fb1a4e, on the schematic.
+Each status in this section and the next is from the CI run of commit 4fb1a4e, on the schematic,
+except those of R7, N2 and N4, which are from the CI run of commit 2d8ec5c.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +119,9 @@ Cases of the second reading
      - The DAC unit is sized for 78 Ohm of reach at its worst corner.
      - Rows dac_range and dac_reach_margin: 83.9 Ohm at ss_cold. The logic bench's case N2
        (66 Ohm with 300 uV of offset of the same sign at 83.9 Ohm of reach, both signs) and row
-       model_reach_with_offset (the same at every corner's own reach): met, the logic bench's pair within one code and without range_err, and no range_err at any corner.
+       model_reach_with_offset (the same at every corner's own reach): met in the CI run of commit
+       2d8ec5c, the logic bench's pair within one code and without range_err, and no range_err at
+       any corner.
    * - N3
      - The beta multiplier's current is lowest with fast transistors and slow resistors at
        0 C, a crossing that no locked corner takes.
@@ -188,8 +191,11 @@ with gain_core extracted and the other blocks from their schematics.
        then 0.5 us) and print how many repeats it took.
      - make spread (outside CI, sweeps/spread.txt) at nine pre-strains from -65.3 to +65.4 Ohm
        at three corners: all 27 runs within one code at commit 29eea28
-       (12 on the target, 15 one code below), one of them (tt, -61.8 Ohm) repeated once. In the
-       CI run the channel bench needed no repeat and the offset bench repeated sample 24 twice.
+       (12 on the target, 15 one code below), one of them (tt, -61.8 Ohm) repeated once. Again
+       with the averaged fine walk of L1 at commit e72f337: all 27 within one code (15 on the
+       target, 12 one code off), two runs repeated once. In the CI run of 4b32ae6 the channel
+       bench needed no repeat and the offset bench repeated sample 24 twice, and the same in the
+       CI run of 2d8ec5c.
    * - S4
      - The loop bench's Middlebrook lines had the wrong sign in Ti until a late reading, and no
        test would have caught it.

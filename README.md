@@ -113,9 +113,11 @@ co-simulation smoke deck of null_search, then runs `signoff run` on each configu
 signoff/pending. `make crossings` runs each block's shortest bench at the crossings
 beyond the locked corners (about 15 minutes) and records the figures in sweeps/crossings.txt.
 `make spread` runs the whole channel at nine pre-strains across the nulling range at tt, ss_cold
-and ff_hot, SPREAD_JOBS runs at a time (2 unless set; each run takes about 5 to 6 minutes), and
-records every result in sweeps/spread.txt. At commit 29eea28 all 27 runs ended within one code
-of the target, 12 on it and 15 one code below.
+and ff_hot, SPREAD_JOBS runs at a time (2 unless set; each run takes about 9 to 10 minutes), and
+records every result in sweeps/spread.txt. At commit e72f337 (the tree held only the new record
+of make nulls beyond it) all 27 runs ended within one code of the target, 15 on it and 12 one code
+off, and two of them (tt at -61.8 Ohm, ff_hot at -7.9 Ohm) were repeated once after ngspice
+stopped at the first clock edge.
 `make nulls` runs the model bench at the three corners and then nulls 1,000 gauges on the model at
 each, with 20 uV rms of seeded noise a held sample, and records the code errors in sweeps/nulls.txt
 (about 2.5 minutes). At commit e72f337 none of the 3,000 nulls ended more than one code off.
