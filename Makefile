@@ -1,6 +1,6 @@
 # alpine-gauge build
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := bias ota dac phases gain_core
+LEAVES := bias ota ota_sh dac phases gain_core
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/alpine_gauge.toml
 JOBS ?= $(shell nproc)
@@ -8,9 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl layout test clean logic-test middlebrook-test crossings spread nulls sheets datasheet layout-picture flow
+.PHONY: all netlists rtl layout test clean logic-test middlebrook-test crossings spread nulls sheets datasheet layout-picture flow mim
 
-all: netlists rtl
+all: netlists rtl layout
 	signoff sim $(CONFIG) channel --corner tt
 
 netlists: $(NETLISTS)
@@ -24,9 +24,20 @@ build/netlist/%.spice: xschem/%.sch
 # gain_core drawn from the kit's PCells; the GDS stays in build/
 layout: build/layout/gain_core.gds
 
+# the script also writes the MIM area that it drew, beside the GDS
 build/layout/gain_core.gds: layout/gain_core.py
 	@mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/gain_core.py $@
+
+build/layout/gain_core.mim.txt: build/layout/gain_core.gds
+	@test -s $@ || { echo "layout/gain_core.py wrote no $@"; exit 1; }
+
+# MIM of the whole channel against a bound well under the kit's MIM.gR, which is a limit per chip
+MIM_LIMIT_UM2 := 120000
+mim: netlists build/layout/gain_core.mim.txt
+	python3 scripts/mim_total.py --levels spice/gain_stage.spice spice/alpine_gauge.spice \
+		--leaf $(foreach leaf,$(filter-out gain_core,$(LEAVES)),$(leaf)=build/netlist/$(leaf).spice) \
+		gain_core=drawn:build/layout/gain_core.mim.txt --limit $(MIM_LIMIT_UM2)
 
 # picture of the drawn core for the design notes
 layout-picture: build/layout/gain_core.gds
@@ -79,6 +90,7 @@ datasheet:
 # what CI runs: the build, the measurement tests, the Middlebrook lines, the co-simulation smoke deck and the whole sign-off
 test: netlists rtl layout
 	python3 -m unittest discover -s tests -v
+	$(MAKE) mim
 	$(MAKE) middlebrook-test
 	$(MAKE) logic-test
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done

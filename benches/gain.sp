@@ -17,7 +17,7 @@ xchannel vdd 0 vddd bp bn clk d0 d1 d2 d3 d4 d5 d6 d7 vout vmm alpine_gauge
 xadc vout vmm strobe cmp adc_model
 
 .tran 1u 1.25m 0 1u uic
-.save v(vout) v(vmm) v(bp) v(bn) v(clk)
+.save v(vout) v(vmm) v(bp) v(bn) v(clk) v(xchannel.xgain.a_out)
 
 * bridge at the end of each amplify phase, output late in the hold that follows
 .meas tran vin_a avg par('v(bp)-v(bn)') from=440u to=490u
@@ -26,6 +26,13 @@ xadc vout vmm strobe cmp adc_model
 .meas tran vout_b avg par('v(vout)-v(vmm)') from=1200u to=1240u
 .meas tran step_mv param='(vout_b - vout_a)*1e3'
 .meas tran gain param='(vout_b - vout_a)/(vin_b - vin_a)'
+
+* The amplifier's output late in S, against its level at the start of the same phase 1, for the
+* sign of its step; the sample-and-hold's sign is the channel's over the amplifier's.
+.meas tran amp_s_a avg par('v(xchannel.xgain.a_out)-v(vmm)') from=440u to=490u
+.meas tran amp_s_b avg par('v(xchannel.xgain.a_out)-v(vmm)') from=940u to=990u
+.meas tran amp_sign param='sgn(amp_s_a - amp_s_b)*sgn(vin_a - vin_b)'
+.meas tran channel_sign param='sgn(gain)'
 
 * systematic input offset of the first held sample, which holds the DAC's code 128 in vin_a
 .meas tran vos_sys_uv param='(vout_a/70 - vin_a)*1e6'

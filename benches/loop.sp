@@ -1,4 +1,4 @@
-loop: loop gain of the amplifier and the sample-and-hold in both phases, Middlebrook's double injection
+loop: loop gain of the amplifier and the sample-and-hold in every switch state, Middlebrook's double injection
 
 .include stage.inc
 
@@ -16,7 +16,7 @@ set op_bad = 0
 .endc
 .include stage_op.inc
 .control
-* phase 2: amplifier in reset, sample-and-hold in hold
+* phase 2: amplifier in reset, sample-and-hold holding
 set mb_loop = reset mb_vz = vz_amp mb_iz = iz_amp mb_drv = a_drv mb_load = a_out
 .endc
 .include middlebrook.inc
@@ -26,8 +26,23 @@ set mb_loop = hold mb_vz = vz_sh mb_iz = iz_sh mb_drv = s_drv mb_load = vout
 .include middlebrook.inc
 
 .control
-* phase 1: amplifier amplifying, sample-and-hold sampling
-alterparam phase1=1
+* R: amplifier out of reset with C1 on vbr, sample-and-hold in reset
+alterparam state=1
+reset
+.endc
+.include stage_op.inc
+.control
+set mb_loop = amplify_r mb_vz = vz_amp mb_iz = iz_amp mb_drv = a_drv mb_load = a_out
+.endc
+.include middlebrook.inc
+.control
+set mb_loop = sh_reset mb_vz = vz_sh mb_iz = iz_sh mb_drv = s_drv mb_load = vout
+.endc
+.include middlebrook.inc
+
+.control
+* S: C1 on the bridge, Cf from s_inn to s_out
+alterparam state=2
 reset
 .endc
 .include stage_op.inc
@@ -36,14 +51,15 @@ set mb_loop = amplify mb_vz = vz_amp mb_iz = iz_amp mb_drv = a_drv mb_load = a_o
 .endc
 .include middlebrook.inc
 .control
-set mb_loop = sample mb_vz = vz_sh mb_iz = iz_sh mb_drv = s_drv mb_load = vout
+set mb_loop = transfer mb_vz = vz_sh mb_iz = iz_sh mb_drv = s_drv mb_load = vout
 .endc
 .include middlebrook.inc
 
 .control
 let pm_worst_phase2 = min({$mb_plot_reset}.pm_reset, {$mb_plot_hold}.pm_hold)
-let pm_worst_phase1 = min({$mb_plot_amplify}.pm_amplify, {$mb_plot_sample}.pm_sample)
-let pm_deg = min(pm_worst_phase2, pm_worst_phase1)
+let pm_worst_r = min({$mb_plot_amplify_r}.pm_amplify_r, {$mb_plot_sh_reset}.pm_sh_reset)
+let pm_worst_s = min({$mb_plot_amplify}.pm_amplify, {$mb_plot_transfer}.pm_transfer)
+let pm_deg = min(pm_worst_phase2, min(pm_worst_r, pm_worst_s))
 echo op_bad = $op_bad
 if $op_bad eq 0
   print pm_deg

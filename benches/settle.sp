@@ -1,4 +1,4 @@
-settle: held output step of 175 mV into the ADC load
+settle: held output step of 175 mV into the ADC load, and the length of R against the amplifier's settling
 
 .include ../spice/alpine_gauge.spice
 .include ../spice/gain_stage.spice
@@ -14,11 +14,11 @@ xchannel vdd 0 vddd bp bn clk d0 d1 d2 d3 d4 d5 d6 d7 vout vmm alpine_gauge
 xadc vout vmm strobe cmp adc_model
 
 .tran 0.1u 760u uic
-.save v(vout) v(vmm) v(clk)
+.save v(vout) v(vmm) v(clk) v(xchannel.xgain.a_out) v(xchannel.ra) v(xchannel.ps)
 
 .control
 run
 set wr_singlescale
-wrdata settle.txt v(vout)-v(vmm) v(clk)
+wrdata settle.txt v(vout)-v(vmm) v(clk) v(xchannel.xgain.a_out)-v(vmm) v(xchannel.ra) v(xchannel.ps)
 .endc
 .end

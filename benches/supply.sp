@@ -24,13 +24,14 @@ vp_phases vdd vdd_phases 0
 vp_core vdd vdd_core 0
 vp_amp vdd vdd_amp 0
 vp_sh vdd vdd_sh 0
-xbias_b vdd_bias 0 ib_amp_b ib_sh_b ib_dac_b vmm_b vbr_b bias
+xbias_b vdd_bias 0 ib_amp_b ib_sh_b ib_dac_b ib_ph_b vmm_b vbr_b bias
 xdac_b vdd_dac 0 vddd ib_dac_b d0 d1 d2 d3 d4 d5 d6 d7 bp_b bn_b dac
-xphases_b vdd_phases 0 vddd clk p1a_b p1ab_b p1d_b p1db_b p2a_b p2ab_b p2d_b p2db_b phases
+xphases_b vdd_phases 0 vddd clk ib_ph_b p1a_b p1ab_b p1d_b p1db_b p2a_b p2ab_b p2d_b p2db_b
++ ra_b rd_b pr_b ps_b ph_b phb_b phases
 xcore_b vdd_core 0 vmm_b vbr_b bp_b bn_b p1a_b p1ab_b p1d_b p1db_b p2a_b p2ab_b p2d_b p2db_b
-+ a_inp_b a_inn_b a_out_b s_inp_b s_inn_b vout_b gain_core
++ ra_b rd_b pr_b ps_b ph_b phb_b a_inp_b a_inn_b a_out_b s_inp_b s_inn_b vout_b gain_core
 xamp_b vdd_amp 0 a_inp_b a_inn_b a_out_b ib_amp_b ota
-xsh_b vdd_sh 0 s_inp_b s_inn_b vout_b ib_sh_b ota
+xsh_b vdd_sh 0 s_inp_b s_inn_b vout_b ib_sh_b ota_sh
 xadc_b vout_b vmm_b strobe cmp_b adc_model
 
 * wire loads of alpine_gauge and gain_stage
@@ -48,6 +49,12 @@ xw_p1ab_b p1ab_b 0 cparasitic c=50f
 xw_p1db_b p1db_b 0 cparasitic c=50f
 xw_p2ab_b p2ab_b 0 cparasitic c=50f
 xw_p2db_b p2db_b 0 cparasitic c=50f
+xw_ra_b ra_b 0 cparasitic c=50f
+xw_rd_b rd_b 0 cparasitic c=50f
+xw_pr_b pr_b 0 cparasitic c=50f
+xw_ps_b ps_b 0 cparasitic c=50f
+xw_ph_b ph_b 0 cparasitic c=50f
+xw_phb_b phb_b 0 cparasitic c=50f
 
 .tran 1u 1.25m uic
 .save v(vout) i(vp_channel) i(vpd_channel) i(vp_bias) i(vp_dac) i(vp_phases) i(vp_core) i(vp_amp) i(vp_sh)

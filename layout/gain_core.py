@@ -536,6 +536,8 @@ def main():
         raise SystemExit("gain_core: MIM area %.0f um2 is over %.0f um2" % (area, MIM_LIMIT))
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     layout.write(out)
+    with open(os.path.splitext(out)[0] + ".mim.txt", "w") as figure:
+        figure.write("# MIM drawn by layout/gain_core.py\nmim_um2 = %.1f\n" % area)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,10 @@
 // Real-number model of one alpine-gauge channel. The quarter bridge gives 25 uA times the gauge
 // error, and the DAC's per-bit currents add to it through the bridge's 2.5 kOhm. In phase 1
-// (clk high) the gain stage amplifies by C1/C2, short of it by the op-amp's finite gain, and the
-// sample-and-hold takes its output at the falling clk edge and holds it on vout through phase 2.
-// Every parameter is a block figure: the model bench fills them in from simulations of the DAC,
-// the op-amp and the drawn core at one corner.
+// (clk high) the amplifier first rests at its reset level (R) and then moves by C1/C2 times the
+// bridge, short of it by the op-amp's finite gain (S). The sample-and-hold holds Csh/Cf times the
+// difference of the two levels from the falling clk edge through phase 2. Both signs are block
+// figures too: the model bench takes every parameter from simulations of the DAC, the op-amp,
+// the drawn core and the gain bench at one corner.
 
 `default_nettype none
 `timescale 1ns / 1ps
@@ -27,16 +28,19 @@ module alpine_gauge_model #(
     parameter real I_REST = 0.0,
 
     // amplifier
-    parameter real C1 = 104.2e-12,
-    parameter real C2 = 1.49e-12,
+    parameter real C1 = 35.0e-12,
+    parameter real C2 = 0.5e-12,
     parameter real C_INN = 1.0e-12,
     parameter real A0_AMP = 3.0e4,
     parameter real VOS = 0.0,
+    parameter real AMP_SIGN = -1.0,
 
     // sample-and-hold
-    parameter real C_SH = 4.0e-12,
+    parameter real C_SH = 3.0e-12,
+    parameter real C_F = 3.0e-12,
     parameter real C_SH_INN = 0.1e-12,
     parameter real A0_SH = 3.0e4,
+    parameter real SH_SIGN = -1.0,
 
     parameter real VMM = 1.2,
 
@@ -55,7 +59,7 @@ module alpine_gauge_model #(
 );
 
     localparam real GAIN_AMP = (C1 / C2) / (1.0 + (C1 + C2 + C_INN) / (A0_AMP * C2));
-    localparam real GAIN_SH = 1.0 / (1.0 + (1.0 + C_SH_INN / C_SH) / A0_SH);
+    localparam real GAIN_SH = (C_SH / C_F) / (1.0 + (C_SH + C_F + C_SH_INN) / (A0_SH * C_F));
 
     real    bit_current [8];
     real    gauge_error, steered, noise;
@@ -84,22 +88,23 @@ module alpine_gauge_model #(
         vbridge = I_ARM * gauge_error + R_BRIDGE * steered;
     end
 
-    // amplifier: gain in phase 1, reset to vmm plus its offset in phase 2
+    // Amplifier: from its level in R (vmm here, since whatever froze in reset cancels) it moves by
+    // the gain in S. The model keeps the S level on a_out for all of phase 1, and vmm in phase 2.
     always @* begin
         if (clk)
-            a_out = VMM + GAIN_AMP * (vbridge + VOS);
+            a_out = VMM + AMP_SIGN * GAIN_AMP * (vbridge + VOS);
         else
-            a_out = VMM + VOS;
+            a_out = VMM;
     end
 
-    // Sample-and-hold: it holds the end of phase 1 at the falling edge and returns to unity
-    // feedback at the rising one. The held value is taken from the bridge, not from a_out, which
-    // falls back to vmm at the same edge.
+    // Sample-and-hold: it takes S minus R at the falling edge, holds it through phase 2, and resets
+    // to vmm at the rising one. The held value is taken from the bridge rather than from a_out,
+    // which falls back to vmm at the same edge.
     always @(negedge clk) begin
         noise = 0.0;
         if (NOISE_RMS > 0.0)
             noise = NOISE_RMS * $dist_normal(seed, 0, 1000000) / 1.0e6;
-        vout = VMM + GAIN_SH * GAIN_AMP * (vbridge + VOS + noise);
+        vout = VMM + SH_SIGN * GAIN_SH * AMP_SIGN * GAIN_AMP * (vbridge + VOS + noise);
     end
 
     always @(posedge clk)

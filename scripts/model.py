@@ -37,7 +37,8 @@ SPREAD_OHM = [-NULLING_RANGE_OHM, NULLING_RANGE_OHM] + [
 OFFSET_CASE_V = 300e-6
 
 PARAMETERS = ["I_BIT0", "I_BIT1", "I_BIT2", "I_BIT3", "I_BIT4", "I_BIT5", "I_BIT6", "I_BIT7", "I_REST",
-              "C1", "C2", "C_INN", "A0_AMP", "VOS", "C_SH", "C_SH_INN", "A0_SH", "VMM", "NOISE_RMS", "NOISE_SEED"]
+              "C1", "C2", "C_INN", "A0_AMP", "VOS", "AMP_SIGN", "C_SH", "C_F", "C_SH_INN", "A0_SH", "SH_SIGN", "VMM",
+              "NOISE_RMS", "NOISE_SEED"]
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
             "a": 1e-18}
@@ -45,7 +46,8 @@ KIT_CAPACITORS = {"cap_cmim": ("w", "l"), "cparasitic": ("c",)}
 
 # which capacitors between which nets make each model parameter; any other on a_inn or s_inn is parasitic there
 LOOP_PAIRS = {frozenset({"a_inn", "c1_bot"}): "C1", frozenset({"a_inn", "c2_bot"}): "C2",
-              frozenset({"a_inn", "a_out"}): "C2", frozenset({"s_inn", "csh_bot"}): "C_SH"}
+              frozenset({"a_inn", "a_out"}): "C2", frozenset({"s_inn", "csh_bot"}): "C_SH",
+              frozenset({"s_inn", "cf_bot"}): "C_F", frozenset({"s_inn", "s_out"}): "C_F"}
 REST_ON = {"a_inn": "C_INN", "s_inn": "C_SH_INN"}
 
 
@@ -112,8 +114,8 @@ def kit_sizes(found):
 
 
 def loop_capacitances(found, measured):
-    """C1, C2, C_INN, C_SH and C_SH_INN in farads, each kit capacitor at its measured value."""
-    sums = dict.fromkeys(["C1", "C2", "C_INN", "C_SH", "C_SH_INN"], 0.0)
+    """C1, C2, C_INN, C_SH, C_F and C_SH_INN in farads, each kit capacitor at its measured value."""
+    sums = dict.fromkeys(["C1", "C2", "C_INN", "C_SH", "C_F", "C_SH_INN"], 0.0)
     devices = dict.fromkeys(sums, 0)
     for first, second, size, farads in found:
         nets = frozenset({first, second})
@@ -124,7 +126,7 @@ def loop_capacitances(found, measured):
             continue
         sums[name] += measured[size] if size is not None else farads
         devices[name] += size is not None
-    for name in ("C1", "C2", "C_SH"):
+    for name in ("C1", "C2", "C_SH", "C_F"):
         if not devices[name]:
             raise ValueError(f"gain_core has no capacitor of the kit that makes {name}")
     return sums
@@ -359,11 +361,16 @@ def block_parameters(folder):
         raise ValueError("the open-loop deck's operating point is not the circuit's (op_bad)")
     openloop = required(openloop, ["vmm_v", "a0_amp", "a0_sh"], "open-loop deck")
 
-    gain = required(dict(figures(simulate("gain", deck("gain.sp"), folder))), ["gain", "vos_sys_uv"], "gain deck")
+    gain = required(dict(figures(simulate("gain", deck("gain.sp"), folder))),
+                    ["gain", "vos_sys_uv", "amp_sign", "channel_sign"], "gain deck")
+    for name in ("amp_sign", "channel_sign"):
+        if gain[name] not in (-1.0, 1.0):
+            raise ValueError(f"the gain deck printed {name} = {gain[name]}, not a sign")
 
     parameters = {f"I_BIT{bit}": current for bit, current in enumerate(bits)}
     parameters.update(I_REST=rest, **capacitances, A0_AMP=openloop["a0_amp"], A0_SH=openloop["a0_sh"],
-                      VOS=gain["vos_sys_uv"] * 1e-6, VMM=openloop["vmm_v"], NOISE_RMS=0.0, NOISE_SEED=1)
+                      VOS=gain["vos_sys_uv"] * 1e-6, VMM=openloop["vmm_v"], NOISE_RMS=0.0, NOISE_SEED=1,
+                      AMP_SIGN=gain["amp_sign"], SH_SIGN=gain["channel_sign"] * gain["amp_sign"])
     return parameters, gain["gain"], superposition
 
 
@@ -395,7 +402,7 @@ def main(argv=None):
     cases = spread + offset_cases
     print(f"a0_amp = {parameters['A0_AMP']:.6g}")
     print(f"a0_sh = {parameters['A0_SH']:.6g}")
-    for name in ("C1", "C2", "C_INN", "C_SH", "C_SH_INN"):
+    for name in ("C1", "C2", "C_INN", "C_SH", "C_F", "C_SH_INN"):
         print(f"{name.lower()}_pf = {parameters[name] * 1e12:.6g}")
     print(f"i_lsb_na = {parameters['I_BIT0'] * 1e9:.6g}")
     print(f"i_msb_na = {parameters['I_BIT7'] * 1e9:.6g}")
@@ -403,6 +410,8 @@ def main(argv=None):
     if superposition is not None:
         print(f"superposition_lsb = {superposition / parameters['I_BIT0'] / 2:.4g}")
     print(f"vos_uv = {parameters['VOS'] * 1e6:.4g}")
+    print(f"amp_sign = {parameters['AMP_SIGN']:g}")
+    print(f"sh_sign = {parameters['SH_SIGN']:g}")
     print(f"gain_transistor = {gain_transistor:.6g}")
     print(f"gain_model = {gain_model:.6g}")
     print(f"gain_err_pct = {gain_err_pct(gain_model, gain_transistor):.4g}")

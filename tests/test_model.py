@@ -44,13 +44,14 @@ class Capacitances(unittest.TestCase):
     def test_schematic_netlist(self):
         found = core("model_core_schematic.spice")
         self.assertEqual(model.kit_sizes(found), sorted([UNIT, SAMPLE_HOLD, WIRE]))
-        self.check(found, {"C1": 4.5e-12, "C2": 1.5e-12, "C_INN": 11e-15, "C_SH": 4e-12, "C_SH_INN": 0.0})
+        self.check(found, {"C1": 4.5e-12, "C2": 1.5e-12, "C_INN": 11e-15, "C_SH": 4e-12, "C_F": 4e-12,
+                           "C_SH_INN": 0.0})
 
     def test_extracted_netlist(self):
         found = core("model_core_extracted.spice")
         self.assertEqual(model.kit_sizes(found), sorted([UNIT, SAMPLE_HOLD, STRIP]))
         self.check(found, {"C1": 3.2e-12, "C2": 1.504e-12, "C_INN": 1.1e-12, "C_SH": 4.004e-12,
-                           "C_SH_INN": 14e-15})
+                           "C_F": 4.001e-12, "C_SH_INN": 13e-15})
 
     def test_the_core_is_read_not_the_op_amp(self):
         found = core("model_core_schematic.spice")
@@ -67,6 +68,12 @@ class Capacitances(unittest.TestCase):
     def test_missing_c2_fails(self):
         found = core("model_core_no_c2.spice")
         with self.assertRaisesRegex(ValueError, "C2"):
+            model.loop_capacitances(found, MEASURED)
+
+    def test_missing_cf_fails(self):
+        text = (CASES / "model_core_extracted.spice").read_text().replace("X8 cf_bot s_inn", "X8 cf_bot vss")
+        found = model.capacitors(model.subcircuit(text, "gain_core"))
+        with self.assertRaisesRegex(ValueError, "C_F"):
             model.loop_capacitances(found, MEASURED)
 
     def test_unmeasured_size_fails(self):

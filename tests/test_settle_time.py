@@ -10,24 +10,36 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import settle_time  # noqa: E402
 
 
-def hold_wave(tau, step, delay=0.0, clock_high=1.2):
-    """Clock high until 250 us, low to 500 us, high after; the output steps exponentially at the fall."""
+def channel_wave(step=0.175, hold_dev=0.0175, hold_tau=1e-6, t_r=72e-6, tau=9e-6, level_r=0.02, high=1.2,
+                 dt=1e-7):
+    """Two sample periods: clk high from 250 to 500 us and 750 to 1000 us. ra is high for t_R after
+    each rise, ps from 0.5 us after ra's fall to the clock's fall. a_out rests at level_r in R and
+    approaches level_r - step in S with tau; vout is at 0 in R, follows the step in S and, after
+    the fall, starts hold_dev off its held value and returns with hold_tau."""
     rows = []
-    for index in range(6001):
-        time = index * 1e-7
-        clock = clock_high if time < 250e-6 or time >= 500e-6 else 0.0
-        if 250e-6 <= time < 500e-6:
-            since = time - 250e-6 - delay
-            value = 1.2 + (step * (1 - math.exp(-since / tau)) if since > 0 else 0.0)
+    for index in range(int(round(1.3e-3 / dt)) + 1):
+        time = index * dt
+        since_rise = (time - 250e-6) % 500e-6
+        clock = high if time >= 250e-6 and since_rise < 250e-6 else 0.0
+        ra = high if clock and since_rise < t_r else 0.0
+        ps = high if clock and since_rise >= t_r + 0.5e-6 else 0.0
+        if clock and ps:
+            moved = step * (1 - math.exp(-(since_rise - t_r - 0.5e-6) / tau))
+            amplifier, output = level_r - moved, moved
+        elif clock:
+            amplifier, output = level_r, 0.0
+        elif time >= 500e-6:
+            held = step * (1 - math.exp(-(250e-6 - t_r - 0.5e-6) / tau))
+            amplifier, output = 0.0, held + hold_dev * math.exp(-(since_rise - 250e-6) / hold_tau)
         else:
-            value = 1.2
-        rows.append((time, value, clock))
+            amplifier, output = 0.0, 0.0
+        rows.append((time, output, clock, amplifier, ra, ps))
     return rows
 
 
 def write(rows):
     handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
-    handle.write("time vout clk\n" + "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
+    handle.write("".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
     handle.close()
     return handle.name
 
@@ -36,58 +48,70 @@ def run(path):
     out = io.StringIO()
     with redirect_stdout(out):
         settle_time.main([path])
-    return dict(line.split(" = ") for line in out.getvalue().split("\n") if line)
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.getvalue().splitlines())}
 
 
 class KnownAnswer(unittest.TestCase):
-    def test_exponential(self):
-        # ln(1000) time constants to 0.1%
-        values = run(write(hold_wave(1e-6, 0.175)))
-        self.assertAlmostEqual(float(values["t_settle_us"]), math.log(1000), delta=0.15)
-        self.assertAlmostEqual(float(values["held_step_mv"]), 175, delta=0.1)
+    def test_hold_settling(self):
+        # 10% of the step off at the fall: ln(100) time constants to 0.1%
+        values = run(write(channel_wave()))
+        self.assertAlmostEqual(values["t_settle_us"], math.log(100), delta=0.15)
+        self.assertAlmostEqual(values["held_step_mv"], 175, delta=0.1)
 
     def test_twice_the_time_constant_doubles(self):
-        one = float(run(write(hold_wave(1e-6, 0.175)))["t_settle_us"])
-        two = float(run(write(hold_wave(2e-6, 0.175)))["t_settle_us"])
+        one = run(write(channel_wave(hold_tau=1e-6)))["t_settle_us"]
+        two = run(write(channel_wave(hold_tau=2e-6)))["t_settle_us"]
         self.assertAlmostEqual(two / one, 2, delta=0.1)
 
     def test_negative_step(self):
-        values = run(write(hold_wave(1e-6, -0.175)))
-        self.assertAlmostEqual(float(values["t_settle_us"]), math.log(1000), delta=0.15)
-        self.assertLess(float(values["held_step_mv"]), 0)
+        values = run(write(channel_wave(step=-0.175, hold_dev=-0.0175)))
+        self.assertAlmostEqual(values["t_settle_us"], math.log(100), delta=0.15)
+        self.assertLess(values["held_step_mv"], 0)
 
-    def test_delay_counts_from_the_falling_edge(self):
-        values = run(write(hold_wave(1e-6, 0.175, delay=5e-6)))
-        self.assertAlmostEqual(float(values["t_settle_us"]), 5 + math.log(1000), delta=0.15)
+    def test_settled_at_the_fall(self):
+        self.assertEqual(run(write(channel_wave(hold_dev=0.0)))["t_settle_us"], 0.0)
 
-    def test_rising_edge_is_not_the_start(self):
-        # an inverted clock puts the hold phase at the start of the data, where there is no point before it
-        rows = [(time, value, 1.2 - clock) for time, value, clock in hold_wave(1e-6, 0.175)]
-        with self.assertRaises(SystemExit):
-            run(write(rows))
+    def test_split_timing(self):
+        values = run(write(channel_wave(t_r=72e-6, tau=9e-6)))
+        self.assertAlmostEqual(values["tr_us"], 72, delta=0.2)
+        self.assertAlmostEqual(values["tau_us"], 9, delta=0.1)
+        self.assertAlmostEqual(values["tr_over_tau"], 8, delta=0.1)
+
+    def test_split_timing_other_values_and_sign(self):
+        values = run(write(channel_wave(step=-0.1, hold_dev=0.0, t_r=60e-6, tau=4e-6)))
+        self.assertAlmostEqual(values["tr_us"], 60, delta=0.2)
+        self.assertAlmostEqual(values["tau_us"], 4, delta=0.1)
+        self.assertAlmostEqual(values["tr_over_tau"], 15, delta=0.4)
 
 
 class BadInput(unittest.TestCase):
+    def fails(self, path):
+        with self.assertRaises(SystemExit) as caught, redirect_stdout(io.StringIO()):
+            settle_time.main([path])
+        self.assertNotEqual(caught.exception.code, 0)
+
     def test_missing_file(self):
-        with self.assertRaises(SystemExit):
-            run("/nonexistent/settle.txt")
+        self.fails("/nonexistent/settle.txt")
 
     def test_garbled_row(self):
-        rows = hold_wave(1e-6, 0.175)
-        path = write(rows)
-        Path(path).write_text(Path(path).read_text() + "1.0e-3 nan 0\n")
-        with self.assertRaises(SystemExit):
-            run(path)
+        path = write(channel_wave())
+        Path(path).write_text(Path(path).read_text() + "1.4e-3 nan 0 0 0 0\n")
+        self.fails(path)
 
     def test_short_row(self):
-        path = write(hold_wave(1e-6, 0.175))
-        Path(path).write_text(Path(path).read_text() + "1.0e-3 1.2\n")
-        with self.assertRaises(SystemExit):
-            run(path)
+        path = write(channel_wave())
+        Path(path).write_text(Path(path).read_text() + "1.4e-3 1.2\n")
+        self.fails(path)
 
     def test_never_settles(self):
-        with self.assertRaises(SystemExit):
-            run(write(hold_wave(100e-6, 0.175)))
+        self.fails(write(channel_wave(hold_tau=100e-6)))
+
+    def test_no_split(self):
+        rows = [(time, output, clock, amplifier, 0.0, ps) for time, output, clock, amplifier, ra, ps in channel_wave()]
+        self.fails(write(rows))
+
+    def test_amplifier_never_settles(self):
+        self.fails(write(channel_wave(tau=200e-6, hold_dev=0.0)))
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ X3 a_inn c1_bot cap_cmim
 X4 vss vss cap_cmim l=4u w=0.4055m
 X5 c1_bot p1d bn vss sg13_hv_nmos ad=1.36p pd=8.68u as=1.36p ps=8.68u w=4u l=0.45u
 X7 s_inn csh_bot cap_cmim l=51.5u w=51.5u
+X8 cf_bot s_inn cap_cmim l=51.5u w=51.5u
 Cw0 a_inn a_inp 0.8p
 Cw1 a_inn a_out 1f
 Cw2 a_inn c1_bot 0.2p

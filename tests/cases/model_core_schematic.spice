@@ -14,6 +14,7 @@ Xca[1] a_out vss cap_cmim w=31.5e-6 l=31.5e-6 m=1
 Xca[0] a_out vss cap_cmim w=31.5e-6 l=31.5e-6 m=1
 Xc1d[0] a_inp c1d_bot cap_cmim w=31.5e-6 l=31.5e-6 m=1
 Xcsh s_inn csh_bot cap_cmim w=51.5e-6 l=51.5e-6 m=1
+Xcf s_inn cf_bot cap_cmim w=51.5e-6 l=51.5e-6 m=1
 Xsw7 s_inn p1a s_out vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 Xw_ainn a_inn vss cparasitic c=5f m=2
 .ends

@@ -1,0 +1,57 @@
+import math
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import noise  # noqa: E402
+
+PRINTED = {"gain_amp": "70", "gain_channel": "70", "sh_noise_gain": "2", "vn_hold_out_uv": "70",
+           "vn_frozen_in_uv": "105"}
+
+
+class KnownAnswer(unittest.TestCase):
+    def test_sample_interval(self):
+        self.assertAlmostEqual(noise.sample_interval(72.0), 178e-6, delta=1e-12)
+
+    def test_parts(self):
+        # flat 70 nV/sqrt(Hz) at a_out to 100 kHz: two samples far apart hold twice its power, less
+        # the ripple term, and 1/70 of it at the input
+        spectrum = [(0.0, 70e-9), (1e5, 70e-9)]
+        period = 178e-6
+        parts = noise.contributions(PRINTED, spectrum, period)
+        power = 2 * 4.9e-15 * 1e5 - 4.9e-15 * math.sin(2 * math.pi * 1e5 * period) / (math.pi * period)
+        self.assertAlmostEqual(parts["vn_amplifier_uv"], math.sqrt(power) / 70 * 1e6, delta=1e-6)
+        self.assertAlmostEqual(parts["vn_sh_frozen_uv"], 3.0, delta=1e-12)
+        self.assertAlmostEqual(parts["vn_sh_hold_uv"], 1.0, delta=1e-12)
+        total = math.sqrt(parts["vn_amplifier_uv"] ** 2 + 9 + 1)
+        self.assertAlmostEqual(parts["vn_uv"], total, delta=1e-9)
+
+    def test_a_larger_gain_lowers_each_part(self):
+        spectrum = [(0.0, 70e-9), (1e5, 70e-9)]
+        doubled = dict(PRINTED, gain_amp="140", gain_channel="140")
+        one = noise.contributions(PRINTED, spectrum, 178e-6)
+        two = noise.contributions(doubled, spectrum, 178e-6)
+        for name in one:
+            self.assertAlmostEqual(two[name] * 2, one[name], delta=1e-9)
+
+
+class BadInput(unittest.TestCase):
+    def test_interval_outside_phase_one(self):
+        for tr_us in (0.0, -5.0, 250.0, 300.0, float("nan")):
+            with self.assertRaises(ValueError):
+                noise.sample_interval(tr_us)
+
+    def test_missing_or_garbled_figure(self):
+        spectrum = [(0.0, 1e-8), (1e5, 1e-8)]
+        for name in noise.NEEDED:
+            missing = {key: value for key, value in PRINTED.items() if key != name}
+            with self.assertRaises(ValueError):
+                noise.contributions(missing, spectrum, 178e-6)
+            for bad in ("0", "-70", "nan"):
+                with self.assertRaises(ValueError):
+                    noise.contributions(dict(PRINTED, **{name: bad}), spectrum, 178e-6)
+
+
+if __name__ == "__main__":
+    unittest.main()
