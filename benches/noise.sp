@@ -33,6 +33,7 @@ reset
 .include stage_op.inc
 .control
 noise v(s_inn,s_inp) ibridge dec 20 1 1g
+wrdata noise_frozen.txt noise3.onoise_spectrum
 
 * S: the amplifier's output, which the sample-and-hold takes twice; scripts/noise.py weights
 * its spectrum by the time between the two samples
@@ -45,21 +46,20 @@ noise v(a_out) ibridge dec 20 1 1g
 wrdata noise_amplifier.txt noise5.onoise_spectrum
 
 * gains in S: bridge to a_out and to vout, and the frozen input difference to vout
+echo op_bad = $op_bad
 ac lin 1 100 100
 let gain_amp = mag(v(a_out))/mag(v(bp)-v(bn))
 let gain_channel = mag(v(vout)-v(vmm))/mag(v(bp)-v(bn))
+if $op_bad eq 0
+  print gain_amp gain_channel
+end
 alter ibridge ac=0
 alter isinp ac=1n
 ac lin 1 1k 1k
 let sh_noise_gain = mag(v(vout)-v(vmm))/mag(v(s_inp)-v(vmm))
-let gain_amp = ac1.gain_amp
-let gain_channel = ac1.gain_channel
-
 let vn_hold_out_uv = noise2.onoise_total*1e6
-let vn_frozen_in_uv = noise4.onoise_total*1e6
-echo op_bad = $op_bad
 if $op_bad eq 0
-  print gain_amp gain_channel sh_noise_gain vn_hold_out_uv vn_frozen_in_uv
+  print sh_noise_gain vn_hold_out_uv
 end
 .endc
 .end

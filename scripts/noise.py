@@ -3,10 +3,13 @@
 
 The amplifier's phase-1 noise reaches the held sample as the difference of two samples of a_out,
 so its spectrum in the S state is weighted by 4 sin^2(pi f T), with T from the end of R to the end
-of phase 1 as the phase generator makes it at this corner. The sample-and-hold adds the noise
-frozen on its inputs when its reset switches open (R state), carried to vout by its noise gain,
-and its own noise on vout in hold, which the ADC samples. What froze in the amplifier at the end
-of reset is in both samples and cancels, so it is not counted.
+of phase 1 as the phase generator makes it at this corner. The sample-and-hold's own op-amp noise
+and the kT/C of its reset switches freeze on its inputs when those switches open (R state) and
+reach vout through its noise gain; the op-amp's slow noise is still there when the ADC decides,
+so that spectrum is weighted by the time from the end of R to the decision. Its noise on vout in
+hold, which the ADC samples, is counted in full besides, which counts its white part once more
+than it reaches the ADC. What froze in the amplifier at the end of reset is in both of the
+amplifier's samples and cancels, so it is not counted.
 """
 
 import math
@@ -19,7 +22,9 @@ from channel import SimulationFailed, require_signoff, simulate
 from powered import deck, figures, power_up
 
 PHASE_ONE = 250e-6
-NEEDED = ["gain_amp", "gain_channel", "sh_noise_gain", "vn_hold_out_uv", "vn_frozen_in_uv"]
+# the ADC decides 200 us into phase 2, as the channel benches' strobe does
+DECISION = 200e-6
+NEEDED = ["gain_amp", "gain_channel", "sh_noise_gain", "vn_hold_out_uv"]
 
 
 def sample_interval(tr_us):
@@ -29,7 +34,7 @@ def sample_interval(tr_us):
     return PHASE_ONE - tr_us * 1e-6
 
 
-def contributions(printed, spectrum, period):
+def contributions(printed, spectrum, period, frozen_spectrum, decision_interval):
     """Each part of the held sample's noise referred to the input, in uV rms, and their sum."""
     for name in NEEDED:
         if name not in printed:
@@ -39,7 +44,8 @@ def contributions(printed, spectrum, period):
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} = {value} is no positive number")
     amplifier = math.sqrt(cds_noise.variance(spectrum, period)) / values["gain_amp"] * 1e6
-    frozen = values["vn_frozen_in_uv"] * values["sh_noise_gain"] / values["gain_channel"]
+    frozen = (math.sqrt(cds_noise.variance(frozen_spectrum, decision_interval)) * 1e6
+              * values["sh_noise_gain"] / values["gain_channel"])
     hold = values["vn_hold_out_uv"] / values["gain_channel"]
     return {"vn_amplifier_uv": amplifier, "vn_sh_frozen_uv": frozen, "vn_sh_hold_uv": hold,
             "vn_uv": math.sqrt(amplifier ** 2 + frozen ** 2 + hold ** 2)}
@@ -62,10 +68,12 @@ def main(argv=None):
     try:
         period = sample_interval(float(timing["tr_us"]))
         spectrum = cds_noise.read_spectrum(folder / "noise_amplifier.txt")
-        parts = contributions(printed, spectrum, period)
+        frozen_spectrum = cds_noise.read_spectrum(folder / "noise_frozen.txt")
+        parts = contributions(printed, spectrum, period, frozen_spectrum, period + DECISION)
     except (OSError, ValueError) as error:
         raise SystemExit(str(error))
     print(f"sample_interval_us = {period * 1e6:.4g}")
+    print(f"decision_interval_us = {(period + DECISION) * 1e6:.4g}")
     for name in NEEDED:
         print(f"{name} = {printed[name]}")
     for name, value in parts.items():

@@ -6,8 +6,15 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import noise  # noqa: E402
 
-PRINTED = {"gain_amp": "70", "gain_channel": "70", "sh_noise_gain": "2", "vn_hold_out_uv": "70",
-           "vn_frozen_in_uv": "105"}
+PRINTED = {"gain_amp": "70", "gain_channel": "70", "sh_noise_gain": "2", "vn_hold_out_uv": "70"}
+# flat 10 nV/sqrt(Hz) to 1 MHz at the sample-and-hold's inputs: twice 100 uV^2 through the weight
+FROZEN = [(0.0, 10e-9), (1e6, 10e-9)]
+DECISION = 378e-6
+
+
+def two_samples(density, top, period):
+    power = density ** 2
+    return 2 * power * top - power * math.sin(2 * math.pi * top * period) / (math.pi * period)
 
 
 class KnownAnswer(unittest.TestCase):
@@ -19,19 +26,20 @@ class KnownAnswer(unittest.TestCase):
         # the ripple term, and 1/70 of it at the input
         spectrum = [(0.0, 70e-9), (1e5, 70e-9)]
         period = 178e-6
-        parts = noise.contributions(PRINTED, spectrum, period)
-        power = 2 * 4.9e-15 * 1e5 - 4.9e-15 * math.sin(2 * math.pi * 1e5 * period) / (math.pi * period)
+        parts = noise.contributions(PRINTED, spectrum, period, FROZEN, DECISION)
+        power = two_samples(70e-9, 1e5, period)
         self.assertAlmostEqual(parts["vn_amplifier_uv"], math.sqrt(power) / 70 * 1e6, delta=1e-6)
-        self.assertAlmostEqual(parts["vn_sh_frozen_uv"], 3.0, delta=1e-12)
+        frozen = math.sqrt(two_samples(10e-9, 1e6, DECISION)) * 2 / 70 * 1e6
+        self.assertAlmostEqual(parts["vn_sh_frozen_uv"], frozen, delta=1e-9)
         self.assertAlmostEqual(parts["vn_sh_hold_uv"], 1.0, delta=1e-12)
-        total = math.sqrt(parts["vn_amplifier_uv"] ** 2 + 9 + 1)
+        total = math.sqrt(parts["vn_amplifier_uv"] ** 2 + frozen ** 2 + 1)
         self.assertAlmostEqual(parts["vn_uv"], total, delta=1e-9)
 
     def test_a_larger_gain_lowers_each_part(self):
         spectrum = [(0.0, 70e-9), (1e5, 70e-9)]
         doubled = dict(PRINTED, gain_amp="140", gain_channel="140")
-        one = noise.contributions(PRINTED, spectrum, 178e-6)
-        two = noise.contributions(doubled, spectrum, 178e-6)
+        one = noise.contributions(PRINTED, spectrum, 178e-6, FROZEN, DECISION)
+        two = noise.contributions(doubled, spectrum, 178e-6, FROZEN, DECISION)
         for name in one:
             self.assertAlmostEqual(two[name] * 2, one[name], delta=1e-9)
 
@@ -47,10 +55,10 @@ class BadInput(unittest.TestCase):
         for name in noise.NEEDED:
             missing = {key: value for key, value in PRINTED.items() if key != name}
             with self.assertRaises(ValueError):
-                noise.contributions(missing, spectrum, 178e-6)
+                noise.contributions(missing, spectrum, 178e-6, FROZEN, DECISION)
             for bad in ("0", "-70", "nan"):
                 with self.assertRaises(ValueError):
-                    noise.contributions(dict(PRINTED, **{name: bad}), spectrum, 178e-6)
+                    noise.contributions(dict(PRINTED, **{name: bad}), spectrum, 178e-6, FROZEN, DECISION)
 
 
 if __name__ == "__main__":
