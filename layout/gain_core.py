@@ -7,68 +7,99 @@ sys.path += [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
 import pya
 import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
 
-MIM_LIMIT = 170000.0
+MIM_LIMIT = 60000.0
 
 # switches: inverting-side device, twin, type, w in um over all fingers, fingers, row, slot,
 # (drain, gate, source) of the device and of its twin
 SWITCHES = [
     ("sw3", "sw3d", "nmos", 12, 2, "amp", 0, ("a_inn", "p2a", "a_out"), ("a_inp", "p2a", "vmm")),
-    ("sw1", "sw1d", "nmos", 4, 1, "amp", 1, ("c1_bot", "p1d", "bn"), ("c1d_bot", "p1d", "bp")),
-    ("sw2", "sw2d", "nmos", 4, 1, "amp", 2, ("c1_bot", "p2d", "vbr"), ("c1d_bot", "p2d", "vbr")),
+    ("sw1", "sw1d", "nmos", 4, 1, "amp", 1, ("c1_bot", "ps", "bp"), ("c1d_bot", "ps", "bn")),
+    ("sw2", "sw2d", "nmos", 4, 1, "amp", 2, ("c1_bot", "pr", "vbr"), ("c1d_bot", "pr", "vbr")),
     ("sw4", "sw4d", "nmos", 2, 1, "amp", 3, ("c2_bot", "p1d", "a_out"), ("c2d_bot", "p1d", "vmm")),
     ("sw5", "sw5d", "nmos", 2, 1, "amp", 4, ("c2_bot", "p2d", "vmm"), ("c2d_bot", "p2d", "vmm")),
     ("sw4_p", "sw4d_p", "pmos", 4, 1, "amp", 5, ("a_out", "p1d_b", "c2_bot"), ("vmm", "p1d_b", "c2d_bot")),
     ("sw5_p", "sw5d_p", "pmos", 4, 1, "amp", 6, ("vmm", "p2d_b", "c2_bot"), ("vmm", "p2d_b", "c2d_bot")),
-    ("sw7", "sw7d", "nmos", 4, 1, "hold", 0, ("s_inn", "p1a", "s_out"), ("s_inp", "p1a", "vmm")),
-    ("sw8", "sw8d", "nmos", 2, 1, "hold", 1, ("csh_bot", "p2d", "s_out"), ("cshd_bot", "p2d", "vmm")),
-    ("sw6", "sw6d", "nmos", 2, 1, "hold", 2, ("csh_bot", "p1d", "a_out"), ("cshd_bot", "p1d", "vmm")),
-    ("sw6_p", "sw6d_p", "pmos", 4, 1, "hold", 3, ("a_out", "p1d_b", "csh_bot"), ("vmm", "p1d_b", "cshd_bot")),
-    ("sw8_p", "sw8d_p", "pmos", 4, 1, "hold", 4, ("s_out", "p2d_b", "csh_bot"), ("vmm", "p2d_b", "cshd_bot")),
+    ("sw7", "sw7d", "nmos", 2, 1, "hold", 0, ("s_inn", "ra", "s_out"), ("s_inp", "ra", "vmm")),
+    ("sw9", "sw9d", "nmos", 2, 1, "hold", 1, ("cf_bot", "ph", "s_out"), ("cfd_bot", "ph", "vmm")),
+    ("sw9_p", "sw9d_p", "pmos", 4, 1, "hold", 2, ("s_out", "ph_b", "cf_bot"), ("vmm", "ph_b", "cfd_bot")),
+    ("sw8", "sw8d", "nmos", 2, 1, "hold", 3, ("cf_bot", "rd", "vmm"), ("cfd_bot", "rd", "vmm")),
+    ("sw6", "sw6d", "nmos", 2, 1, "hold", 4, ("csh_bot", "p1a", "a_out"), ("cshd_bot", "p1a", "vmm")),
+    ("sw6_p", "sw6d_p", "pmos", 4, 1, "hold", 5, ("a_out", "p1a_b", "csh_bot"), ("vmm", "p1a_b", "cshd_bot")),
 ]
 SLOT_PITCH = 8.0
-ROW_START = {"amp": 16.0, "hold": 20.5}
 GATE_L = 0.45
 FINGER_PITCH = 0.38 + GATE_L
 
+# The hold row starts where sw7's drain lands on the s_inn wire of the inner column, and its
+# other drops then clear the Metal4 columns of the hold array by 0.7 um.
+ROW_START = {"amp": 16.0, "hold": 22.02}
+
 # Metal2 tracks beside each row, nearest first, as (inverting side, twin side)
-AMP_TRACKS = [("a_out", None), ("vmm", "vmm"), ("vbr", "vbr"), ("bn", "bp"),
+AMP_TRACKS = [("a_out", "vmm"), ("vmm", "vmm"), ("vbr", "vbr"), ("bp", "bn"),
               ("c2_bot", "c2d_bot"), ("c1_bot", "c1d_bot")]
-PHASE_TRACKS = [("vss", "vss"), ("vdd", "vdd"), ("p2a", "p2a"), ("p1d", "p1d"), ("p2d", "p2d"),
-                ("p1d_b", "p1d_b"), ("p2d_b", "p2d_b"), ("p1a", "p1a"), ("vdd", "vdd"), ("vss", "vss")]
-HOLD_TRACKS = [("a_out", "vmm"), ("s_out", None), ("csh_bot", "cshd_bot"), ("s_inn", "s_inp"),
-               ("vss", "vss")]
+PHASE_TRACKS = [("vss", "vss"), ("vdd", "vdd"), ("ps", "ps"), ("pr", "pr"), ("p2a", "p2a"),
+                ("p1d", "p1d"), ("p1d_b", "p1d_b"), ("p2d", "p2d"), ("p2d_b", "p2d_b"),
+                ("p1a", "p1a"), ("p1a_b", "p1a_b"), ("ra", "ra"), ("rd", "rd"), ("ph", "ph"),
+                ("ph_b", "ph_b"), ("vdd", "vdd"), ("vss", "vss")]
+HOLD_TRACKS = [("a_out", "vmm"), ("s_out", "vmm"), ("vmm", "vmm"), ("cf_bot", "cfd_bot"),
+               ("csh_bot", "cshd_bot"), ("s_inn", "s_inp"), ("vss", "vss")]
 TRACK_PITCH = 1.5
 TRACK_W = 0.5
 
 # port wires down to the bottom edge, inverting side at +x; vss comes down the ring's legs
-PORT_LANES = {+1: ["bn", "a_out", "s_out", "vbr", "p2a", "p1d", "p2d", "p1a_b"],
-              -1: ["bp", "vmm", "vdd", "p1a", "p1d_b", "p2d_b", "p2a_b"]}
-LANE_X = 82.0
+PORT_LANES = {+1: ["bp", "a_out", "s_out", "vbr", "ps", "pr", "p2a", "p1d", "p2d", "ra"],
+              -1: ["bn", "vmm", "vdd", "p1d_b", "p2d_b", "p1a", "p1a_b", "rd", "ph", "ph_b", "p2a_b"]}
+LANE_X = 84.0
 LANE_PITCH = 3.0
 
-# capacitor array: C1 where row + column is even, C1' where it is odd
-UNIT = 31.5
-PITCH = 34.0
-N = 12
-CENTRE = {(5, 6): "c2", (5, 5): "c2d", (6, 5): "dummy", (6, 6): "dummy"}
-TOP_NET = {"c1": "a_inn", "c2": "a_inn", "c1d": "a_inp", "c2d": "a_inp", "dummy": "vss"}
-BOTTOM_NET = {"c1": "c1_bot", "c2": "c2_bot", "c1d": "c1d_bot", "c2d": "c2d_bot", "dummy": "vss"}
-TM2_OFFSET = {"a_inn": -8.0, "a_inp": 8.0, "vss": 0.0}
-M4_OFFSET = {"c1_bot": -10.0, "c1d_bot": 10.0, "c2_bot": -4.0, "c2d_bot": 4.0}
-STRIP = 4.0
+# capacitor units and dummy strips
+UNIT = 18.2
+PITCH = 20.7
+GAP = PITCH - UNIT
+STRIP = 2.4
+TWIN = {"A": "B", "B": "A", "C": "D", "D": "C", "x": "x", "S": "s", "s": "S", "F": "f", "f": "F"}
 
-# Ca on a_out: seven array units in the free corner beside the port lanes, on the inverting side
-CA_X = (126.25, 160.25, 194.25)
-CA_Y = (19.75, 53.75, 87.75)
-CA_UNITS = [(0, 0), (1, 0), (2, 0), (0, 1), (1, 1), (2, 1), (0, 2)]
-CA_DROP_X = 107.5
+# amplifier array, top row first: A is C1, B is C1', C is C2, D is C2', x a dummy on vss
+ARRAY = [
+    "BABABABABABA",
+    "ABABABABABAB",
+    "BABABABABABA",
+    "ABABABABABAB",
+    "BABABABABABA",
+    "ABABAxxBABAB",
+    "BABABDCABABA",
+    "ABABABABABAB",
+    "BABABABABABA",
+    "ABABABABABAB",
+    "BABABABABABA",
+    "ABABABABABAB",
+]
+N = len(ARRAY)
+ARRAY_UNITS = {"A": ("a_inn", "c1_bot"), "B": ("a_inp", "c1d_bot"), "C": ("a_inn", "c2_bot"),
+               "D": ("a_inp", "c2d_bot"), "x": ("vss", "vss")}
+ARRAY_COUNT = {"A": 70, "B": 70, "C": 1, "D": 1, "x": 2}
+TM2_OFFSET = {"a_inn": -5.0, "a_inp": 5.0, "vss": 0.0}
+M4_OFFSET = {"c1_bot": -6.0, "c1d_bot": 6.0, "c2_bot": -2.5, "c2d_bot": 2.5}
+INPUT_X = PITCH / 2 + TM2_OFFSET["a_inn"]
 
-# sample-and-hold pair, Csh at +x
-CSH = 51.5
-CSH_GAP = 14.0
-CSH_Y = 6.0
-INPUT_X = 9.0
-SHIELD_HALF = 2.5
+# Metal4 links from C2 and C2' down to their switches, by column
+LINKS = {"c2_bot": N // 2, "c2d_bot": N // 2 - 1}
+
+# sample-and-hold array, top row first, split at the axis by the channel of the input wires:
+# S is Csh, F is Cf, s is Csh', f is Cf'
+HOLD = [
+    "sfs|SFS",
+    "fsf|FSF",
+    "fsf|FSF",
+    "sfs|SFS",
+]
+HOLD_UNITS = {"S": ("s_inn", "csh_bot"), "F": ("s_inn", "cf_bot"),
+              "s": ("s_inp", "cshd_bot"), "f": ("s_inp", "cfd_bot")}
+HOLD_COUNT = {"S": 6, "F": 6, "s": 6, "f": 6}
+HOLD_M4_OFFSET = {"csh_bot": -4.0, "cf_bot": 4.0, "cshd_bot": 4.0, "cfd_bot": -4.0}
+HOLD_X = 13.9
+HOLD_Y = 10.9
+HOLD_BUS_Y = 3.0
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "NWell": (31, 0),
@@ -151,8 +182,8 @@ def v3_pair(x, y):
 
 # Metal2 tracks
 class Track:
-    def __init__(self, net, side, y):
-        self.net, self.side, self.y = net, side, y
+    def __init__(self, net, side, y, pair):
+        self.net, self.side, self.y, self.pair = net, side, y, pair
         self.xs = []
 
     def draw(self):
@@ -162,15 +193,14 @@ class Track:
 
 def make_tracks(pairs, y_first, step):
     tracks = []
-    for number, (inverting, twin) in enumerate(pairs):
+    for number, pair in enumerate(pairs):
+        inverting, twin = pair
         y = y_first + number * step
         if inverting == twin:
-            tracks.append(Track(inverting, 0, y))
+            tracks.append(Track(inverting, 0, y, pair))
             continue
-        if inverting:
-            tracks.append(Track(inverting, +1, y))
-        if twin:
-            tracks.append(Track(twin, -1, y))
+        tracks.append(Track(inverting, +1, y, pair))
+        tracks.append(Track(twin, -1, y, pair))
     return tracks
 
 
@@ -181,10 +211,73 @@ def nearest_track(tracks, net, side):
     raise SystemExit("gain_core: no track for %s on side %+d" % (net, side))
 
 
+def twin_track(tracks, pair, side):
+    # a switch and its twin always land on the two halves of one pair, so their wiring mirrors
+    for track in tracks:
+        if track.pair == pair and track.side in (0, side):
+            return track
+    raise SystemExit("gain_core: no track pair %s" % (pair,))
+
+
 def drop(x, y_from, track):
     rect("Metal3", x - 0.15, y_from, x + 0.15, track.y)
     stack(x, track.y, "Metal2", "Metal3")
     track.xs.append(x)
+
+
+# matching
+def check_matching(name, units, count, centred, shared):
+    # units: (letter, x, y) about the axis x = 0
+    where = {(round(x, 3), round(y, 3)): letter for letter, x, y in units}
+    for (x, y), letter in where.items():
+        if where.get((round(-x, 3), y)) != TWIN[letter]:
+            raise SystemExit("%s: %s at (%.2f, %.2f) has no twin mirrored about the axis" % (name, letter, x, y))
+
+    centroid = {}
+    for letter, wanted in count.items():
+        points = [(x, y) for unit, x, y in units if unit == letter]
+        if len(points) != wanted:
+            raise SystemExit("%s: %d units of %s, not %d" % (name, len(points), letter, wanted))
+        centroid[letter] = (sum(p[0] for p in points) / wanted, sum(p[1] for p in points) / wanted)
+
+    # one database unit between centroids that must agree
+    for letter, (x0, y0, reach) in centred.items():
+        x, y = centroid[letter]
+        if abs(x - x0) > reach + layout.dbu or abs(y - y0) > reach + layout.dbu:
+            raise SystemExit("%s: centroid of %s at (%.3f, %.3f), not at (%.3f, %.3f)" % (name, letter, x, y, x0, y0))
+    for first, second in shared:
+        (x1, y1), (x2, y2) = centroid[first], centroid[second]
+        if abs(x1 - x2) > layout.dbu or abs(y1 - y2) > layout.dbu:
+            raise SystemExit("%s: centroids of %s and %s differ by (%.3f, %.3f)" % (name, first, second, x2 - x1, y2 - y1))
+
+
+# dummy strips
+def strip(x1, y1, x2, y2):
+    place(pcell("cmim", {"w": "%gu" % round(x2 - x1, 3), "l": "%gu" % round(y2 - y1, 3)}),
+          pya.DCplxTrans(1, 0, False, x1, y1))
+
+
+def dummy_ring(x1, y1, x2, y2, rows):
+    # strips on vss round the units in x1..x2, y1..y2, with legs of TopMetal2 and Metal4 over the
+    # side strips that tie both plates of every strip
+    outer = GAP + STRIP
+    y_low, y_high = y1 - GAP - STRIP / 2, y2 + GAP + STRIP / 2
+    for y in (y1 - outer, y2 + GAP):
+        strip(x1 - outer, y, x2 + outer, y + STRIP)
+    legs = []
+    for x in (x1 - outer, x2 + GAP):
+        strip(x, y1, x + STRIP, y2)
+        x_leg = x + STRIP / 2
+        for layer in ("TopMetal2", "Metal4"):
+            rect(layer, x, y1 - outer, x + STRIP, y2 + outer)
+        for y in rows:
+            tv2_pair(x_leg, y)
+            v4_quad(x_leg, y)
+        for y in (y_low, y_high):
+            square("TopVia2", x_leg, y, 0.9)
+            v4_quad(x_leg, y)
+        legs.append(x_leg)
+    return legs, y_low, y_high
 
 
 # switches
@@ -258,11 +351,11 @@ def draw_rows(y_amp, y_hold, amp_tracks, phase_tracks, hold_tracks, jog_y):
             gate, drain_bar, source_bar, tap = draw_switch(kind, width, fingers, trans)
             drop(gate.x, gate.y, nearest_track(phases, gate_net, side))
             drop(tap.x, tap.y, nearest_track(phases, "vss" if kind == "nmos" else "vdd", side))
-            for net, bar in ((drain, drain_bar), (source, source_bar)):
-                if net in ("a_inn", "a_inp"):
+            for role, bar in ((0, drain_bar), (2, source_bar)):
+                if nets[role] == "a_inn":
                     input_jog(bar, jog_y)
                 else:
-                    drop(bar.x, bar.y, nearest_track(signal, net, side))
+                    drop(bar.x, bar.y, twin_track(signal, (nets[role], twin_nets[role]), side))
 
 
 # amplifier array
@@ -270,10 +363,14 @@ def unit_centre(row, col, y0):
     return (col - (N - 1) / 2) * PITCH, y0 + row * PITCH + UNIT / 2
 
 
-def unit_kind(row, col):
-    if (row, col) in CENTRE:
-        return CENTRE[(row, col)]
-    return "c1" if (row + col) % 2 == 0 else "c1d"
+def array_units(y0):
+    units = []
+    for line, letters in enumerate(ARRAY):
+        row = N - 1 - line
+        for col, letter in enumerate(letters):
+            x, y = unit_centre(row, col, y0)
+            units.append((letter, row, col, x, y))
+    return units
 
 
 def top_x(col, net):
@@ -314,20 +411,20 @@ def join_columns(columns, nets, column_x, bus_ys, col_layer, bus_layer, col_half
     via(second_right, y_bridge)
 
 
-def draw_array(y0, top_buses, bottom_buses, y_switch_top, vss_ys):
+def draw_array(y0, top_buses, bottom_buses, y_switch_top, y_ring_join):
     unit = pcell("cmim", {"w": "%gu" % UNIT, "l": "%gu" % UNIT})
-    y_top = y0 + (N - 1) * PITCH + UNIT
+    units = array_units(y0)
     half = (N - 1) / 2 * PITCH + UNIT / 2
-    ring = half + PITCH - UNIT
     y_mid = y0 + half
+    check_matching("gain_core array", [(u[0], u[3], u[4]) for u in units], ARRAY_COUNT,
+                   {"A": (0, y_mid, 0), "B": (0, y_mid, 0), "C": (0, y_mid, PITCH / 2), "D": (0, y_mid, PITCH / 2)}, [])
+
     tops, bottoms = {}, {}
-    for row in range(N):
-        for col in range(N):
-            x, y = unit_centre(row, col, y0)
-            place(unit, pya.DCplxTrans(1, 0, False, x - UNIT / 2, y - UNIT / 2))
-            kind = unit_kind(row, col)
-            tops.setdefault((col, TOP_NET[kind]), []).append(y)
-            bottoms.setdefault((col, BOTTOM_NET[kind]), []).append(y)
+    for letter, row, col, x, y in units:
+        place(unit, pya.DCplxTrans(1, 0, False, x - UNIT / 2, y - UNIT / 2))
+        top_net, bottom_net = ARRAY_UNITS[letter]
+        tops.setdefault((col, top_net), []).append(y)
+        bottoms.setdefault((col, bottom_net), []).append(y)
 
     # plate vias
     for (col, net), ys in tops.items():
@@ -345,130 +442,123 @@ def draw_array(y0, top_buses, bottom_buses, y_switch_top, vss_ys):
     label("TopMetal2", INPUT_X, 0.5, "a_inn")
     label("TopMetal2", -INPUT_X, 0.5, "a_inp")
 
-    # C2 and C2' down to the switch rows, centre dummies up to the ring
-    for (col, net), ys in bottoms.items():
+    # C2 and C2' down to the switch rows
+    links = {}
+    for net, col in LINKS.items():
         x = bottom_x(col, net)
-        if net in ("c2_bot", "c2d_bot"):
-            rect("Metal4", x - 0.5, y_switch_top - 0.5, x + 0.5, max(ys) + 1)
-            v3_pair(x, y_switch_top)
-        elif net == "vss":
-            rect("Metal4", x - 0.5, min(ys) - 1, x + 0.5, y_top + 4.5)
+        y_unit = max(y for (_, other), ys in bottoms.items() if other == net for y in ys)
+        rect("Metal4", x - 0.5, y_switch_top - 0.5, x + 0.5, y_unit + 1)
+        v3_pair(x, y_switch_top)
+        links[net] = x
+
+    # centre dummies up to the ring
+    y_top = y0 + (N - 1) * PITCH + UNIT
+    for (col, net), ys in bottoms.items():
+        if net == "vss":
+            x = bottom_x(col, net)
+            rect("Metal4", x - 0.5, min(ys) - 1, x + 0.5, y_top + GAP + STRIP / 2)
     for (col, net), ys in tops.items():
         if net == "vss":
             x = top_x(col, net)
-            rect("TopMetal2", x - 1, min(ys) - 2, x + 1, y_top + 4.5)
+            rect("TopMetal2", x - 1, min(ys) - 2, x + 1, y_top + GAP + STRIP / 2)
 
-    # dummy ring: 4 um MIM strips with both plates on vss
-    side_strip = pcell("cmim", {"w": "%gu" % STRIP, "l": "%gu" % (2 * (ring + STRIP))})
-    flat_strip = pcell("cmim", {"w": "%gu" % (2 * half), "l": "%gu" % STRIP})
-    flat_end = half - flat_strip.dbbox_per_layer(index["TopMetal1"]).left
-    place(flat_strip, pya.DCplxTrans(1, 0, False, -half, y_mid - ring - STRIP))
-    place(flat_strip, pya.DCplxTrans(1, 0, False, -half, y_mid + ring))
-    y_low = y_mid - ring - STRIP / 2
-    y_high = y_mid + ring + STRIP / 2
-    rect("TopMetal2", -ring - STRIP, y_high - 2, ring + STRIP, y_high + 2)
-    rect("Metal4", -ring - STRIP, y_high - 2, ring + STRIP, y_high + 2)
+    # dummy ring, its top strip tied along its length
+    legs, y_low, y_high = dummy_ring(-half, y0, half, y_top, sorted({u[4] for u in units}))
+    for layer in ("TopMetal2", "Metal4"):
+        rect(layer, legs[0], y_high - STRIP / 2, legs[1], y_high + STRIP / 2)
     for col in range(N):
         x = unit_centre(0, col, y0)[0]
         square("TopVia2", x, y_high, 0.9)
         v4_quad(x, y_high)
-    for side in (-1, 1):
-        x_in, x_out = side * ring, side * (ring + STRIP)
-        x_leg = (x_in + x_out) / 2
-        place(side_strip, pya.DCplxTrans(1, 0, False, min(x_in, x_out), y_mid - ring - STRIP))
-        rect("TopMetal2", x_in, y_mid - ring - STRIP - 1, x_out, y_mid + ring + STRIP)
-        rect("Metal4", x_in, y_mid - ring - STRIP - 10, x_out, y_mid + ring + STRIP)
-        for row in range(N):
-            y = unit_centre(row, 0, y0)[1]
-            tv2_pair(x_leg, y)
-            v4_quad(x_leg, y)
 
-        # bottom strip from the legs
-        x_via = side * (flat_end - 1.05)
-        rect("TopMetal2", x_out, y_low - 1, x_via - side * 0.95, y_low + 1)
-        square("TopVia2", x_via, y_low, 0.9)
-        rect("Metal4", x_out, y_low - 0.5, side * (half - 0.3), y_low + 0.5)
-        v4_quad(side * (half + 0.25), y_low)
-
-        # legs down to the vss tracks
-        y_join = y_mid - ring - STRIP - 6
-        stack(x_leg, y_join, "Metal4", "TopMetal2")
-        rect("TopMetal2", x_leg - 1, y_join - 1, x_leg + 1, y_mid - ring - STRIP)
-        rect("Metal4", x_leg - 0.5, y_switch_top - 0.5, x_leg + 0.5, y_join)
+    # legs down to the vss tracks
+    for x_leg in legs:
+        stack(x_leg, y_ring_join, "Metal4", "TopMetal2")
+        rect("TopMetal2", x_leg - STRIP / 2, y_ring_join - 1, x_leg + STRIP / 2, y_low)
+        rect("Metal4", x_leg - 0.5, y_switch_top - 0.5, x_leg + 0.5, y_low)
         v3_pair(x_leg, y_switch_top)
-        rect("Metal3", x_leg - 0.5, 0, x_leg + 0.5, y_switch_top + 0.5)
-        for y in vss_ys:
-            stack(x_leg, y, "Metal2", "Metal3")
-    label("Metal3", -(ring + STRIP / 2), 0.5, "vss")
-    return ring + STRIP / 2
+        rect("Metal3", x_leg - 0.5, 0, x_leg + 0.5, y_switch_top + 0.3)
+    label("Metal3", legs[0], 0.5, "vss")
+    return links, legs[1]
 
 
-# sample-and-hold pair
-def draw_hold_pair(y_of):
-    unit = pcell("cmim", {"w": "%gu" % CSH, "l": "%gu" % CSH})
-    strip = pcell("cmim", {"w": "%gu" % STRIP, "l": "%gu" % CSH})
-    y_top = CSH_Y + CSH
-    joins = []
-    for side, top_net, bottom_net in ((+1, "s_inn", "csh_bot"), (-1, "s_inp", "cshd_bot")):
-        x_in, x_out = side * CSH_GAP, side * (CSH_GAP + CSH)
-        place(unit, pya.DCplxTrans(1, 0, False, min(x_in, x_out), CSH_Y))
-
-        # top plate to the edge and to its track
-        x_top = side * (CSH_GAP + CSH / 2)
-        rect("TopMetal2", x_top - 1, 0, x_top + 1, y_of[top_net] + 1)
-        for y in (CSH_Y + CSH / 4, CSH_Y + CSH / 2, CSH_Y + 3 * CSH / 4):
-            tv2_pair(x_top, y)
-        stack(x_top, y_of[top_net], "Metal2", "TopMetal2")
-        label("TopMetal2", x_top, 0.5, top_net)
-
-        # bottom plate to its track
-        x_bottom = side * (CSH_GAP + CSH - 10)
-        v4_quad(x_bottom, y_top - 1.5)
-        rect("Metal4", x_bottom - 0.5, y_top - 2, x_bottom + 0.5, y_of[bottom_net])
-        stack(x_bottom, y_of[bottom_net], "Metal2", "Metal4")
-
-        # outer dummy, plates joined above it
-        x_strip = side * (CSH_GAP + CSH + PITCH - UNIT + STRIP / 2)
-        place(strip, pya.DCplxTrans(1, 0, False, x_strip - STRIP / 2, CSH_Y))
-        rect("TopMetal2", x_strip - 1, y_top - 6, x_strip + 1, y_of["vss"] + 1)
-        tv2_pair(x_strip, y_top - 4)
-        rect("Metal5", x_strip - 0.35, y_top, x_strip + 0.35, y_of["vss"])
-        stack(x_strip, y_of["vss"], "Metal2", "TopMetal2")
-        joins += [(top_net, x_top), (bottom_net, x_bottom), ("vss", x_strip)]
-    return joins
+# sample-and-hold array
+def hold_units():
+    units = []
+    for line, letters in enumerate(HOLD):
+        row = len(HOLD) - 1 - line
+        left, right = letters.split("|")
+        for side, part in ((-1, left[::-1]), (+1, right)):
+            for col, letter in enumerate(part):
+                x = side * (HOLD_X + UNIT / 2 + col * PITCH)
+                units.append((letter, side, col, x, HOLD_Y + UNIT / 2 + row * PITCH))
+    return units
 
 
-def draw_ca(vss_ys, a_out_track):
+def draw_hold(tracks):
     unit = pcell("cmim", {"w": "%gu" % UNIT, "l": "%gu" % UNIT})
-    for col, row in CA_UNITS:
-        x, y = CA_X[col], CA_Y[row]
-        place(unit, pya.DCplxTrans(1, 0, False, x - UNIT / 2, y - UNIT / 2))
-        tv2_pair(x, y)
+    units = hold_units()
+    check_matching("gain_core hold array", [(u[0], u[3], u[4]) for u in units], HOLD_COUNT, {},
+                   [("S", "F"), ("s", "f")])
 
-    # bottom plates joined on Metal5 and tied down to the vss tracks that run beneath
-    edge = UNIT / 2 + 0.6
-    rect("Metal5", CA_X[0] - edge, CA_Y[0] - edge, CA_X[-1] + edge, CA_Y[1] + edge)
-    rect("Metal5", CA_X[0] - edge, CA_Y[1], CA_X[0] + edge, CA_Y[2] + edge)
-    for col, row in CA_UNITS:
-        for y in vss_ys:
-            if abs(y - CA_Y[row]) < UNIT / 2 - 2:
-                stack(CA_X[col], y, "Metal2", "Metal5")
+    columns = len(HOLD[0].split("|")[1])
+    y_top = HOLD_Y + len(HOLD) * PITCH - GAP
+    rows = sorted({u[4] for u in units})
+    for side in (-1, 1):
+        tops, bottoms = {}, {}
+        for letter, unit_side, col, x, y in units:
+            if unit_side != side:
+                continue
+            place(unit, pya.DCplxTrans(1, 0, False, x - UNIT / 2, y - UNIT / 2))
+            top_net, bottom_net = HOLD_UNITS[letter]
+            tops.setdefault((x, top_net), []).append(y)
+            bottoms.setdefault((x + side * HOLD_M4_OFFSET[bottom_net], bottom_net), []).append(y)
+            tv2_pair(x, y)
+            v4_quad(x + side * HOLD_M4_OFFSET[bottom_net], y)
 
-    # top plates on TopMetal2, down to the a_out track beside the block
-    y_bus = (CA_Y[0] + CA_Y[1]) / 2
-    for col in range(len(CA_X)):
-        rows = [row for c, row in CA_UNITS if c == col]
-        rect("TopMetal2", CA_X[col] - 1, CA_Y[min(rows)] - 2, CA_X[col] + 1, CA_Y[max(rows)] + 2)
-    rect("TopMetal2", CA_DROP_X - 1, y_bus - 1, CA_X[-1] + 1, y_bus + 1)
-    stack(CA_DROP_X, y_bus, "Metal3", "TopMetal2")
-    drop(CA_DROP_X, y_bus, a_out_track)
+        # top plates joined below the array, the inner column up to the switch row's track
+        xs = sorted(x for x, _ in tops)
+        net = HOLD_UNITS["S" if side > 0 else "s"][0]
+        inner = min(xs, key=abs)
+        for x, _ in tops:
+            y_end = nearest_track(tracks, net, side).y + 1 if x == inner else y_top - UNIT / 2 + 2.5
+            rect("TopMetal2", x - 1, HOLD_BUS_Y - 1, x + 1, y_end)
+        stack(inner, nearest_track(tracks, net, side).y, "Metal2", "TopMetal2")
+        nearest_track(tracks, net, side).xs.append(inner)
+        rect("TopMetal2", xs[0] - 1, HOLD_BUS_Y - 1, xs[-1] + 1, HOLD_BUS_Y + 1)
+        port_x = sorted(xs, key=abs)[columns // 2]
+        rect("TopMetal2", port_x - 1, 0, port_x + 1, HOLD_BUS_Y)
+        label("TopMetal2", port_x, 0.5, net)
+
+        # bottom plates up to their tracks
+        for (x, net), ys in bottoms.items():
+            track = nearest_track(tracks, net, side)
+            rect("Metal4", x - 0.5, min(ys) - 2.5, x + 0.5, track.y + 0.35)
+            stack(x, track.y, "Metal2", "Metal4")
+            track.xs.append(x)
+
+        # dummy ring, legs up to the vss track
+        inner_edge = side * HOLD_X
+        outer_edge = side * (HOLD_X + columns * PITCH - GAP)
+        legs, y_low, y_high = dummy_ring(min(inner_edge, outer_edge), HOLD_Y, max(inner_edge, outer_edge), y_top, rows)
+        # On a 2.4 um strip the PCell's top plate overhangs the MIM by 0.06 um, so the join sits
+        # 2.8 um above the strip to keep TM1.b
+        y_join = y_top + GAP + STRIP + 2.8
+        vss = nearest_track(tracks, "vss", side)
+        for x_leg in legs:
+            rect("TopMetal2", x_leg - STRIP / 2, y_high, x_leg + STRIP / 2, y_join + 1)
+            stack(x_leg, y_join, "Metal4", "TopMetal2")
+            rect("Metal4", x_leg - 0.5, y_high, x_leg + 0.5, vss.y + 0.35)
+            stack(x_leg, vss.y, "Metal2", "Metal4")
+            vss.xs.append(x_leg)
 
 
 def main():
     out = sys.argv[1]
 
     # heights, from the bottom edge up
-    y_hold_tracks = CSH_Y + CSH + 3.0
+    y_hold_top = HOLD_Y + len(HOLD) * PITCH - GAP
+    y_hold_tracks = y_hold_top + GAP + STRIP + 4.3
     y_hold = y_hold_tracks + len(HOLD_TRACKS) * TRACK_PITCH + 7.0
     y_phase = y_hold + 3.0
     y_amp = y_phase + len(PHASE_TRACKS) * TRACK_PITCH + 1.5
@@ -479,6 +569,7 @@ def main():
     bottom_buses = (y_switch_top + 3.0, y_switch_top + 6.0, y_switch_top + 9.0)
     top_buses = (bottom_buses[2] + 6.0, bottom_buses[2] + 11.0, bottom_buses[2] + 16.0)
     y_array = top_buses[2] + 10.0
+    y_ring_join = y_array - GAP - STRIP - 6.0
 
     hold_tracks = make_tracks(HOLD_TRACKS[::-1], y_hold_tracks, TRACK_PITCH)[::-1]
     phase_tracks = make_tracks(PHASE_TRACKS[::-1], y_phase, TRACK_PITCH)[::-1]
@@ -487,27 +578,25 @@ def main():
 
     draw_rows(y_amp, y_hold, amp_tracks, phase_tracks, hold_tracks, jog_y)
 
-    # capacitor buses into the amplifier tracks
+    # capacitor array and its links into the amplifier tracks
+    links, x_leg = draw_array(y_array, top_buses, bottom_buses, y_switch_top, y_ring_join)
     x_link = ROW_START["amp"] + sum(1 for s in SWITCHES if s[5] == "amp") * SLOT_PITCH
     for side, net in ((+1, "c1_bot"), (-1, "c1d_bot")):
         drop(side * x_link, bottom_buses[0], nearest_track(amp_tracks, net, side))
     for side, net in ((+1, "c2_bot"), (-1, "c2d_bot")):
-        x = bottom_x(N // 2 if side > 0 else N // 2 - 1, net)
-        drop(x, y_switch_top, nearest_track(amp_tracks, net, side))
-
+        drop(links[net], y_switch_top, nearest_track(amp_tracks, net, side))
     vss_tracks = [t for t in tracks if t.net == "vss"]
-    x_leg = draw_array(y_array, top_buses, bottom_buses, y_switch_top, [t.y for t in vss_tracks])
     for track in vss_tracks:
+        stack(-x_leg, track.y, "Metal2", "Metal3")
+        stack(x_leg, track.y, "Metal2", "Metal3")
         track.xs += [-x_leg, x_leg]
-    draw_ca([t.y for t in vss_tracks], nearest_track(hold_tracks, "a_out", 1))
-    for net, x in draw_hold_pair({t.net: t.y for t in hold_tracks}):
-        nearest_track(hold_tracks, net, 1 if x > 0 else -1).xs.append(x)
 
-    # vss under the input wires across the phase tracks
+    draw_hold(hold_tracks)
+
+    # vss under the input wires across the switch rows
     for side in (-1, 1):
         x = side * INPUT_X
-        rect("Metal5", x - SHIELD_HALF, y_hold_tracks + len(HOLD_TRACKS) * TRACK_PITCH,
-             x + SHIELD_HALF, y_amp - 2.0)
+        rect("Metal5", x - 2.5, y_hold_tracks + len(HOLD_TRACKS) * TRACK_PITCH, x + 2.5, y_amp - 2.0)
         for track in phase_tracks:
             if track.net == "vss":
                 stack(x, track.y, "Metal2", "Metal5")
@@ -524,9 +613,10 @@ def main():
                 track.xs.append(x)
             label("Metal3", x, 0.5, net)
 
+    probed = ("c1_bot", "c1d_bot", "c2_bot", "c2d_bot", "csh_bot", "cshd_bot", "cf_bot", "cfd_bot")
     for track in tracks:
         track.draw()
-        if track.net in ("c1_bot", "c1d_bot", "c2_bot", "c2d_bot", "csh_bot", "cshd_bot"):
+        if track.net in probed:
             label("Metal2", (min(track.xs) + max(track.xs)) / 2, track.y, track.net)
 
     area = mim_area()
