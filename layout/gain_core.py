@@ -96,7 +96,7 @@ HOLD = [
 HOLD_UNITS = {"S": ("s_inn", "csh_bot"), "F": ("s_inn", "cf_bot"),
               "s": ("s_inp", "cshd_bot"), "f": ("s_inp", "cfd_bot")}
 HOLD_COUNT = {"S": 6, "F": 6, "s": 6, "f": 6}
-HOLD_M4_OFFSET = {"csh_bot": -4.0, "cf_bot": 4.0, "cshd_bot": 4.0, "cfd_bot": -4.0}
+HOLD_M4_OFFSET = {"csh_bot": -4.0, "cf_bot": 4.0, "cshd_bot": -4.0, "cfd_bot": 4.0}
 HOLD_X = 13.9
 HOLD_Y = 10.9
 HOLD_BUS_Y = 3.0
