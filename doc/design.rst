@@ -62,76 +62,14 @@ gain_core layout
 ----------------
 
 gain_core is drawn by layout/gain_core.py from the kit's PCells (`make layout` writes
-build/layout/gain_core.gds). The switches are one table in the script, a line for each switch
-and its twin with sizes, row, slot and nets, so a change to sw3 or its neighbours is made
-there.
-
-.. image:: img/gain_core.png
-
-The drawn core, from the GDS by `make layout-picture`: the capacitor array at the top, the two
-switch rows and Csh and Csh' below it, and the ports along the bottom edge.
-
-C1, C1', C2 and C2' form one 12 x 12 array of 31.5 um units at a 34 um pitch. C1 takes the
-units where row plus column is even and C1' those where it is odd, so the two share one
-centroid, and each is the mirror image of the other about the array's vertical axis. C2 and
-C2' take the lower two of the four middle units, and the upper two are dummies on vss. A ring of
-4 um MIM strips on vss closes the array. Full-size dummy units there would take the layout past
-the 174,800 um2 of MIM that the kit's recommended rule MIM.gR allows, and the script stops above
-170,000 um2.
-
-Each column of units has two TopMetal2 wires over it (a_inn and a_inp) and two Metal4 wires
-under it (c1_bot and c1d_bot). Below the array they meet TopMetal1 and Metal3 buses. On each
-half the net whose wires end first takes the upper bus, so the buses change places at the axis,
-where each net crosses over its own 34 um bridge. The innermost TopMetal2 wires of a_inn and
-a_inp run on to the bottom edge at x = +9 and -9 um.
-
-The switches sit in two rows below the array, the inverting side at +x and each twin at the
-mirrored place at -x. The amplifier's row has its drains and sources up towards its tracks, and
-the sample-and-hold's row has them down. Between the rows run the phase lines on Metal2, with
-vss on both sides, and a Metal5 plate on vss lies under each input wire where it crosses them.
-Csh and Csh' sit side by side under the rows, with a 4 um dummy strip at each outer edge, and
-the input wires pass between them. Ca fills the free corner at +x beside the port lanes: seven
-units on a grid of three by three, whose bottom plates are joined on Metal5 and tied to the vss
-tracks beneath. Every port is labelled where its wire meets the bottom edge, which faces the
-op-amps and the bridge pins.
-
-The script prints the size and the MIM area, and `signoff run signoff/gain_core.toml` judges
-the DRC and the LVS. The size and MIM below are as the script printed them at commit 29eea28;
-DRC, LVS and wiring are from gain_core's sign-off in the CI run of commit 4b32ae6.
-
-| quantity | value |
-|---|---|
-| size | 420.4 x 563.1 um (0.237 mm2) |
-| MIM | 162,138 um2: 146,204 um2 in C1, C1', C2, C2', Csh and Csh', 6,946 um2 in Ca, 8,988 um2 in dummy strips |
-| DRC, kit deck with recommended rules | no violation |
-| LVS | 175 devices and 20 ports match |
-| wiring from Magic's extraction, capacitance only | 5441 fF |
-
-The schematic carries no estimated wire loads any more, and every configuration simulates the
-extracted core. The twin nets come out of the extraction nearly equal. Each figure below is
-the net's wiring capacitance to every other net except its twin, summed from the extracted
-netlist that `signoff extract signoff/gain_core.toml` wrote at commit 29eea28.
-
-| net | wiring | twin | wiring |
-|---|---|---|---|
-| a_inn | 579.5 fF | a_inp | 581.3 fF |
-| s_inn | 18.3 fF | s_inp | 18.2 fF |
-| c1_bot | 1243.6 fF | c1d_bot | 1243.7 fF |
-| c2_bot | 76.8 fF | c2d_bot | 76.6 fF |
-| csh_bot | 38.8 fF | cshd_bot | 38.1 fF |
-
-The 1.8 fF between a_inn and a_inp is almost all in their capacitance to vss (337.6 against
-339.5 fF), inside the 4 fF that the offset budget allows. a_inn and a_inp also see 844 fF
-between each other, from neighbouring top plates of the checkerboard and from each TopMetal2
-wire over the plates of the other net. Both inputs stay at vmm in both phases, so this
-capacitance moves almost no charge. a_inn sees 187.1 fF of wiring to c1_bot (2.7 fF a unit) and
-3.4 fF to c2_bot, so C1 and C2 both grow, by 0.18 and 0.23%.
-
-On the extracted core, with bias, ota, dac and phases from their schematics, the gain bench
-gives 69.75 V/V at tt, 69.80 at ss_cold and 69.75 at ff_hot (gain_core's sign-off in the CI run
-of commit 4b32ae6). The schematic without wire loads gives 69.85 at ss_cold (`signoff sim
-signoff/alpine_gauge.toml gain --corner ss_cold --schematic` at commit 29eea28), so the drawn
-wiring costs 0.07% of the gain there, inside the 0.5% budgeted for wiring on C2.
+build/layout/gain_core.gds). C1, C1', C2 and C2' form one 12 x 12 array of 18.2 um units in a
+checkerboard with C2 and C2' at its centre, and Csh, Cf and their twins form two mirrored blocks
+of 3 x 4 units below the switch rows, with the op-amp inputs running down between them. Every
+twin is the mirror image of its original about the axis. The drawn core is 256.9 x 455.3 um with
+59,493 um2 of MIM, passes DRC with the recommended rules and matches its schematic (192 devices and
+26 ports) in `signoff run signoff/gain_core.toml --only drc,lvs,pex` at commit 92f470e. The design
+note "gain_core layout" gives the floorplan, the matching and the wiring of every twin pair from
+the extracted layout.
 
 bias
 ----
