@@ -4,59 +4,80 @@ alpine-gauge design
 The channel reads one quarter bridge. The gauge sits on top of the bn arm, so a gauge that grows
 by dR lowers v(bn) and gives v(bp) - v(bn) = 25 uA x dR, about 105 uV for 400 microstrain. The
 gain stage amplifies that difference by 70 onto vout, and the nulling DAC injects currents into
-bn and bp to cancel the gauge's tolerance and pre-strain before a measurement. All figures here
-are from the schematic runs named in the README unless a sentence says otherwise.
+bn and bp to cancel the gauge's tolerance and pre-strain before a measurement. Each figure here
+names its run and says whether it comes from a schematic or an extracted layout.
 
 Timing
 ------
 
-clk runs at 2 kHz. While it is high (phase 1) the amplifier amplifies and the sample-and-hold
-tracks the amplifier's output. While it is low (phase 2) the amplifier resets and the
-sample-and-hold holds, so vout is valid for the 250 us of phase 2. The ADC decides the sign of
-vout - vmm late in phase 2, and null_search takes that decision on the next rising clk edge.
+clk runs at 2 kHz. Phase 1 is the 250 us while clk is high, and it is split in two. In R, the first
+t_R (about 72 us at tt), the amplifier has just left reset and rests at its reset level plus
+whatever froze on its inputs when sw3 opened. The sample-and-hold resets and takes that level. In
+S, the rest of phase 1, the bottom plates of C1 and C1' move from vbr to the bridge, the
+amplifier's output moves by 70 (v(bp) - v(bn)) away from its R level, and the sample-and-hold
+follows the difference. In phase 2 (clk low) the sample-and-hold holds S minus R on vout, the ADC
+decides the sign of vout - vmm late in the phase, and the amplifier resets. null_search takes
+that decision on the next rising clk edge.
 
-| phase | high while | drives |
+| phase | high | drives |
 |---|---|---|
-| p1a | clk high, falls first | sw7, sw7' (sample-and-hold feedback) |
-| p1d | clk high, falls about 0.25 us after p1a | sw1, sw4, sw6 and twins |
-| p2a | clk low, falls first | sw3, sw3' (amplifier reset) |
-| p2d | clk low, falls about 0.25 us after p2a | sw2, sw5, sw8 and twins |
+| p2a | phase 2, falls first at its end | sw3, sw3' (amplifier reset) |
+| p2d | phase 2 | sw5 and twin |
+| p1a | phase 1, falls first at its end | sw6 and twin (takes the S sample) |
+| p1d | phase 1 | sw4 and twin |
+| ra | R, falls first at its end | sw7, sw7' (sample-and-hold reset) |
+| rd | R | sw8 and twin (Cf on vmm) |
+| pr | phase 2 and R | sw2 and twin (C1 on vbr) |
+| ps | S | sw1 and twin (C1 on the bridge) |
+| ph | S and phase 2 | sw9 and twin (Cf from s_inn to s_out) |
 
-p1d and p2d never overlap, with about 0.37 us between them at tt (0.30 us at ff_hot). Each phase
-has a complement for the pmos halves of the transmission gates.
+Each pair that hands a node from one level to another (p1d and p2d, pr and ps, rd and ph) never
+overlaps, and every switch at an op-amp input opens on an advanced phase before anything else
+moves. The phase generator and its timer are described in the design note "Phase generator".
 
 gain_core
 ---------
 
-gain_core holds every switch and capacitor of the gain stage. C1 is 70 units of 1.49 pF
-(31.5 um squares of MIM) and C2 is one more unit, so the gain is set by a ratio of equal units.
+gain_core holds every switch and capacitor of the gain stage. C1 is 70 units of 0.5 pF (18.2 um
+squares of MIM) and C2 is one more unit, so the gain is set by a ratio of equal units. Csh and Cf
+are six units each.
 
 | switch | phase | connects | size |
 |---|---|---|---|
-| sw1 | p1d | C1 bottom to bn | 4/0.45 um nmos |
-| sw2 | p2d | C1 bottom to vbr | 4/0.45 um nmos |
+| sw1 | ps | C1 bottom to bp | 4/0.45 um nmos |
+| sw2 | pr | C1 bottom to vbr | 4/0.45 um nmos |
 | sw3 | p2a | a_inn to a_out | 12/0.45 um nmos in two fingers, under 500 Ohm at ss, 0 C, 2.8 V |
-| sw4 | p1d | C2 bottom to a_out | 2/0.45 nmos with 4/0.45 pmos |
+| sw4 | p1d | C2 bottom to a_out | 2/0.45 um nmos with 4/0.45 um pmos |
 | sw5 | p2d | C2 bottom to vmm | as sw4 |
-| sw6 | p1d | Csh bottom to a_out | as sw4 |
-| sw7 | p1a | s_inn to s_out | 4/0.45 um nmos |
-| sw8 | p2d | Csh bottom to s_out | as sw4 |
+| sw6 | p1a | Csh bottom to a_out | as sw4 |
+| sw7 | ra | s_inn to s_out | 2/0.45 um nmos |
+| sw8 | rd | Cf bottom to vmm | 2/0.45 um nmos |
+| sw9 | ph | Cf bottom to s_out | as sw4 |
 
-Each switch has a twin on the non-inverting side (sw1' to sw8'), with C1', C2' and Csh' equal to
-their originals. sw1' puts C1' on bp, and the twins of sw4, sw6 and sw8 go to vmm. In reset the
-bottom plates of C1 and C1' go to vbr, a level near the bridge's common mode, so the op-amp
-inputs see only the few millivolts between vbr and the bridge nodes and stay at vmm in both
-phases. Charge balance then gives vout = vmm + (C1/C2)(v(bp) - v(bn)) for any vbr.
+Each switch has a twin on the non-inverting side (sw1' to sw9'), with C1', C2', Csh' and Cf'
+equal to their originals. sw1' puts C1' on bn, and the twins of sw4, sw6 and sw9 go to vmm. In
+reset and in R the bottom plates of C1 and C1' sit on vbr, a level near the bridge's common mode,
+so the op-amp inputs see only the step between vbr and the bridge nodes (about 20 mV) and stay
+near vmm in every phase. Charge balance gives an amplifier output that moves by
+-(C1/C2)(v(bp) - v(bn)) from R to S for any vbr.
 
-The sample-and-hold stores its own op-amp's offset while it tracks (sw7 closed), and turns Csh
-onto its output in hold (sw8), so its offset cancels and its gain is one.
+The sample-and-hold is a charge-transfer stage. Csh runs from a_out to its op-amp's inverting
+input s_inn and Cf from s_inn to a plate that sits on vmm in R, while sw7 holds the op-amp in
+unity feedback, and on s_out from S on. When sw7 opens the op-amp's offset is stored with the R
+level, and charge balance at s_inn gives
 
-Ca, seven more units (10.4 pF) from a_out to vss, keeps a_out still while sw3 opens. Without it
-sw3's channel charge kicked the bare op-amp output down by about 50 mV during the 0.6 ns fall of
-p2a, and sw3 pulled charge off a_inn as it went, while sw3' opened into vmm's 20 pF and barely
-moved it. That left 27 to 70 uV of input offset over the corners (design note "Gain stage:
-systematic offset from sw3 opening into a bare op-amp output"). With Ca the two switches open
-into equally stiff nodes, and the systematic offset is about 1 uV.
+    vout = vmm - (Csh/Cf) (a_out(S) - a_out(R)) = vmm + 70 (v(bp) - v(bn))
+
+so the sample-and-hold inverts, and C1 takes bp (not bn) so that vout still rises with
+v(bp) - v(bn). In phase 2 sw6 has let go of a_out, Csh's bottom plate floats, and the amplifier
+can reset without touching the held charge.
+
+Everything that froze on the amplifier's inputs when sw3 opened is in both a_out(R) and a_out(S)
+and cancels: the kT/C of C1 and C1', the op-amp's wideband noise, and sw3's channel charge. That
+is why C1 is now set by gain accuracy and settling rather than by kT/C, why Ca (which kept a_out
+still while sw3 opened, design note "Gain stage: systematic offset from sw3 opening into a bare
+op-amp output") has gone, and why R must last long enough for sw3's kick to settle before the R
+sample (the project's row reset_length, seven time constants of the phase-1 loop or more).
 
 gain_core layout
 ----------------
