@@ -1,6 +1,6 @@
 # alpine-gauge build
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := bias ota dac phases gain_core
+LEAVES := bias ota ota_sh dac phases gain_core
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/alpine_gauge.toml
 JOBS ?= $(shell nproc)

@@ -10,76 +10,91 @@ C {devices/ipin.sym} -300 -500 0 0 {name=p3 lab=inp}
 C {devices/ipin.sym} -300 -470 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} -300 -440 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -300 -410 0 0 {name=p6 lab=ib}
-T {ota: Miller two-stage op-amp, PMOS input pair, NMOS second stage
-vdd 2.8 to 3.3 V, 0 to 70 C, inputs near 0.4 vdd, out 0.4 vdd +/- 0.35 V
-ib: the bias block sinks 5 uA out of this pin at tt, 0.68 to 1.35 times that over corners
-90 uA from vdd at tt: 5 uA bias diode, 35 uA tail, 50 uA second stage
-Cc 80 pF, Rz 2.65 kOhm
-schematic at tt, ota testbench: A0 93 dB, GBW 567 kHz, reset-loop phase margin 77 deg, gm1 0.29 mS, gm2 0.79 mS} -300 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=mbias[1:0] l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {ota: the amplifier's op-amp, Miller two-stage, pmos input pair, degenerated nmos mirror, nmos second stage
+vdd 2.8 to 3.3 V, 0 to 70 C, inputs at 0.4 vdd, out 0.4 vdd +/- 0.35 V; ib sinks 5 uA at tt (0.8 to 1.23 times that)
+} -300 -960 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=mbias l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {bias diode: 2 units of 2.5 uA, Vsg about 0.8 V} -96 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=mtail[13:0] l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {bias diode: the 5 uA sink, one 10 um finger;
+L = 4 um in every pmos of the mirror for ratio and a low gm} -96 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -400 0 0 {name=mtail l=4u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l5 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {tail: 14 units, 35 uA} 304 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -400 0 0 {name=msrc[19:0] l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail: 5 fingers, 25 uA, sets gm1 for the GBW} 304 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -400 0 0 {name=msrc l=4u w=70u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -400 0 0 {name=l9 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1300 -430 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1300 -370 0 1 {name=l11 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1300 -400 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {second-stage source: 20 units, 50 uA} 1184 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 -220 0 0 {name=minn l=1u w=200u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {second-stage source: 7 fingers, 35 uA} 1184 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -220 0 0 {name=minn l=1u w=1000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -220 0 0 {name=l13 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 260 -250 0 1 {name=l14 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 260 -190 0 1 {name=l15 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 260 -220 0 1 {name=l16 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 -220 0 0 {name=minp l=1u w=200u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -220 0 0 {name=minp l=1u w=1000u ng=100 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 -220 0 0 {name=l17 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 740 -250 0 1 {name=l18 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 740 -190 0 1 {name=l19 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 740 -220 0 1 {name=l20 sig_type=std_logic lab=tail}
-T {input pair: 17.5 uA each, wide for weak inversion, GBW = gm1 / (2 pi Cc)} 240 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 -40 0 0 {name=mmird[6:0] l=2u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input pair: 100 fingers of 10/1 um, 12.5 uA each near weak inversion (gm1 about 0.25 mS);
+1000 um2 a side holds the 1/f part near 1.1 uV, and L = 1 um keeps Cin to a few pF of the 36 pF at inn} 240 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 -40 0 0 {name=mmird l=10u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -40 0 0 {name=l21 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 260 -70 0 1 {name=l22 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 260 -10 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 260 -10 0 1 {name=l23 sig_type=std_logic lab=sd1}
 C {devices/lab_pin.sym} 260 -40 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 -40 0 0 {name=mmir[6:0] l=2u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 -40 0 0 {name=mmir l=10u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 700 -40 0 0 {name=l25 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 740 -70 0 1 {name=l26 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 740 -10 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 -10 0 1 {name=l27 sig_type=std_logic lab=sx1}
 C {devices/lab_pin.sym} 740 -40 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {mirror load: 7 units each, the mdrv unit, so x1 rests at the diode voltage} 240 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -40 0 0 {name=mdrv[19:0] l=2u w=15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -40 0 0 {name=l29 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 1300 -70 0 1 {name=l30 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1300 -10 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1300 -40 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {second stage: 20 units, 50 uA, gm2 sized against the 107 pF reset load} 1184 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 992 -220 0 0 {name=rz w=1e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 992 -250 0 1 {name=l33 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 992 -190 0 1 {name=l34 sig_type=std_logic lab=ncz}
-T {rz: 10 squares, 2.65 kOhm, its zero near 1.4 MHz lifts the reset-loop margin} 1024 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 992 -120 0 0 {name=cc[15:0] model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 992 -150 0 1 {name=l35 sig_type=std_logic lab=ncz}
-C {devices/lab_pin.sym} 992 -90 0 1 {name=l36 sig_type=std_logic lab=out}
-T {cc: 16 x 5 pF MIM, bottom plate on out} 1024 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 240 160 0 0 {name=cw1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 240 130 0 1 {name=l37 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 240 190 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 432 160 0 0 {name=cw2 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 432 130 0 1 {name=l39 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 432 190 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 624 160 0 0 {name=cw3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 624 130 0 1 {name=l41 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 624 190 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 816 160 0 0 {name=cw4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 816 130 0 1 {name=l43 sig_type=std_logic lab=ncz}
-C {devices/lab_pin.sym} 816 190 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {estimated wire loads, 5 fF a node} 240 220 0 0 0.2 0.2 {}
+T {mirror: 2 fingers of 10/10 um in strong inversion, so its gm stays well under gm1} 240 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 240 100 0 0 {name=rdd w=1e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 240 70 0 1 {name=l29 sig_type=std_logic lab=sd1}
+C {devices/lab_pin.sym} 240 130 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 720 100 0 0 {name=rdx w=1e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 720 70 0 1 {name=l31 sig_type=std_logic lab=sx1}
+C {devices/lab_pin.sym} 720 130 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {degeneration: 12 kOhm, 0.15 V; gm R near 1 cuts the mirror's 1/f noise about fourfold,
+and x1 still leaves mmir 0.3 V above its source} 240 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -40 0 0 {name=mdrv l=1u w=140u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -40 0 0 {name=l33 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 1300 -70 0 1 {name=l34 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1300 -10 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1300 -40 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {second stage: 14 fingers of 10/1 um, 35 uA near weak inversion,
+gm2 for the second pole against 35.5 pF of C1 + C2 in reset} 1184 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 992 -220 0 0 {name=rz w=1e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 992 -250 0 1 {name=l37 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 992 -190 0 1 {name=l38 sig_type=std_logic lab=ncz}
+T {rz: 13 squares, 3.5 kOhm, above 1/gm2 so that its zero lifts the reset-loop margin;
+more squares add margin and output noise} 1024 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 992 -120 0 0 {name=cc[3:0] model=cap_cmim w=68.3e-6 l=68.3e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 992 -150 0 1 {name=l39 sig_type=std_logic lab=ncz}
+C {devices/lab_pin.sym} 992 -90 0 1 {name=l40 sig_type=std_logic lab=out}
+T {cc: 4 x 7 pF MIM, 28 pF, bottom plate on out; with beta near 1/72 the white noise goes as 1/Cc} 1024 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 240 260 0 0 {name=cw1 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 240 230 0 1 {name=l41 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 240 290 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 260 0 0 {name=cw2 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 400 230 0 1 {name=l43 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 400 290 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 260 0 0 {name=cw3 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 560 230 0 1 {name=l45 sig_type=std_logic lab=x1}
+C {devices/lab_pin.sym} 560 290 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 260 0 0 {name=cw4 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 720 230 0 1 {name=l47 sig_type=std_logic lab=ncz}
+C {devices/lab_pin.sym} 720 290 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 880 260 0 0 {name=cw5 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 880 230 0 1 {name=l49 sig_type=std_logic lab=sd1}
+C {devices/lab_pin.sym} 880 290 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 260 0 0 {name=cw6 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1040 230 0 1 {name=l51 sig_type=std_logic lab=sx1}
+C {devices/lab_pin.sym} 1040 290 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {estimated wire loads, 5 fF a node} 240 320 0 0 0.2 0.2 {}
