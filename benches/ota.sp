@@ -292,6 +292,8 @@ let settle_sh_us = max(settle_up_us, settle_down_us)
 print settle_up_us settle_down_us settle_sh_us
 
 * output noise of ota in phase 1 and of ota_sh in hold, every device's part in its own column
+* noise leaves its integrated plot current, and ngspice numbers plots across analyses, so the
+* integrated plot is dropped to make the spectra current
 noise v(out_ap) vinj dec 20 0.1 1g 1
 destroy $curplot
 wrdata ota_phase1_noise.txt all

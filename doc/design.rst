@@ -166,10 +166,11 @@ arrays are long.
 ota
 ---
 
-The op-amp is a Miller two-stage design with a pmos input pair (200/1 um, 17.5 uA a side), an
-nmos mirror load, an nmos second stage of 50 uA and 80 pF of MIM compensation with a 2.65 kOhm
-rppd nulling resistor. It takes 5 uA at ib from the bias block and draws about 90 uA. The ota
-bench gives 93 dB of DC gain and 567 kHz of GBW at tt.
+Both op-amps are Miller two-stage designs with a pmos input pair, a degenerated nmos mirror, an
+nmos second stage and Cc on MIM with an rppd nulling resistor, each on its own 5 uA at ib. ota,
+the amplifier's, draws 65 uA with 28 pF of Cc and gives 20.5 kHz of beta x GBW in phase 1 at tt.
+ota_sh, the sample-and-hold's, draws 20 uA with 10 pF. The design note "Op-amps" gives their
+sizes, noise and the ota bench's figures at the three corners.
 
 Logic
 -----

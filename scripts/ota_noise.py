@@ -140,8 +140,10 @@ def main(argv=None):
     print(f"{args.name}_flicker_uv = {result.pop('flicker'):.6g}")
     print(f"{args.name}_white_uv = {result.pop('white'):.6g}")
     print(f"{args.name}_rest_uv = {result.pop('rest'):.6g}")
+    # no 1/f line for a device whose 1/f part is exactly zero (MIM)
     for key in sorted(result, key=result.get, reverse=True):
-        print(f"{args.name}_{key}_uv = {result[key]:.6g}")
+        if result[key] > 0 or not key.endswith("_flicker"):
+            print(f"{args.name}_{key}_uv = {result[key]:.6g}")
 
 
 if __name__ == "__main__":

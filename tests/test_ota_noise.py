@@ -115,7 +115,7 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(found["vn_minp_flicker_uv"] / (math.sqrt(FLICKER * math.log(HIGH / LOW)) * 1e6),
                                1, delta=1e-3)
         self.assertAlmostEqual(found["vn_rz_uv"] / rz, 1, delta=3e-3)
-        self.assertEqual(found["vn_rz_flicker_uv"], 0)
+        self.assertNotIn("vn_rz_flicker_uv", found)
         self.assertIn("vn_cc3_uv", found)
         self.assertNotIn("vn_sw2_ap_uv", found)
 

@@ -12,7 +12,8 @@ C {devices/opin.sym} -300 -440 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -300 -410 0 0 {name=p6 lab=ib}
 T {ota: the amplifier's op-amp, Miller two-stage, pmos input pair, degenerated nmos mirror, nmos second stage
 vdd 2.8 to 3.3 V, 0 to 70 C, inputs at 0.4 vdd, out 0.4 vdd +/- 0.35 V; ib sinks 5 uA at tt (0.8 to 1.23 times that)
-} -300 -960 0 0 0.3 0.3 {}
+at tt: 65.1 uA from vdd with the bias diode, A0 99.2 dB over the swing, GBW 1.57 MHz, beta x GBW 20.5 kHz,
+margin 75 deg in reset and 90 deg in phase 1 (signoff sim signoff/alpine_gauge.toml ota --corner tt, commit bba5696, schematic)} -300 -960 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=mbias l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l2 sig_type=std_logic lab=vdd}
@@ -42,8 +43,8 @@ C {devices/lab_pin.sym} 700 -220 0 0 {name=l17 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 740 -250 0 1 {name=l18 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 740 -190 0 1 {name=l19 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 740 -220 0 1 {name=l20 sig_type=std_logic lab=tail}
-T {input pair: 100 fingers of 10/1 um, 12.5 uA each near weak inversion (gm1 about 0.25 mS);
-1000 um2 a side holds the 1/f part near 1.1 uV, and L = 1 um keeps Cin to a few pF of the 36 pF at inn} 240 -320 0 0 0.2 0.2 {}
+T {input pair: 100 fingers of 10/1 um, 12.5 uA each near weak inversion (gm1 about 0.28 mS);
+1000 um2 a side holds its 1/f part near 1.1 uV, and L = 1 um keeps Cin near 3 pF beside the 35.5 pF at inn} 240 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 -40 0 0 {name=mmird l=10u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 -40 0 0 {name=l21 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 260 -70 0 1 {name=l22 sig_type=std_logic lab=d1}
@@ -62,7 +63,7 @@ C {sg13g2_pr/rppd.sym} 720 100 0 0 {name=rdx w=1e-6 l=46e-6 model=rppd body=vss 
 C {devices/lab_pin.sym} 720 70 0 1 {name=l31 sig_type=std_logic lab=sx1}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {degeneration: 12 kOhm, 0.15 V; gm R near 1 cuts the mirror's 1/f noise about fourfold,
-and x1 still leaves mmir 0.3 V above its source} 240 150 0 0 0.2 0.2 {}
+and mmir keeps 0.4 V or more across it} 240 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -40 0 0 {name=mdrv l=1u w=140u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -40 0 0 {name=l33 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1300 -70 0 1 {name=l34 sig_type=std_logic lab=out}
@@ -73,7 +74,7 @@ gm2 for the second pole against 35.5 pF of C1 + C2 in reset} 1184 20 0 0 0.2 0.2
 C {sg13g2_pr/rppd.sym} 992 -220 0 0 {name=rz w=1e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 992 -250 0 1 {name=l37 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 992 -190 0 1 {name=l38 sig_type=std_logic lab=ncz}
-T {rz: 13 squares, 3.5 kOhm, above 1/gm2 so that its zero lifts the reset-loop margin;
+T {rz: 13 squares, 3.4 kOhm, above 1/gm2 so that its zero lifts the reset-loop margin;
 more squares add margin and output noise} 1024 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 992 -120 0 0 {name=cc[3:0] model=cap_cmim w=68.3e-6 l=68.3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 992 -150 0 1 {name=l39 sig_type=std_logic lab=ncz}

@@ -12,7 +12,8 @@ C {devices/opin.sym} -300 -440 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -300 -410 0 0 {name=p6 lab=ib}
 T {ota_sh: the sample-and-hold's op-amp, Miller two-stage like ota at a third of its current
 vdd 2.8 to 3.3 V, 0 to 70 C, inputs at 0.4 vdd, out 0.4 vdd +/- 0.35 V into the ADC's 5 pF; ib sinks 5 uA at tt
-} -300 -960 0 0 0.3 0.3 {}
+at tt: 20.0 uA from vdd with the bias diode, A0 100.4 dB over the swing, GBW 0.58 MHz, margins 72 deg in R, 85 deg in S
+and 82 deg in hold, 0.35 V settles to 0.01% in 5.0 us (signoff sim signoff/alpine_gauge.toml ota --corner tt, commit bba5696, schematic)} -300 -960 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=mbias l=4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l2 sig_type=std_logic lab=vdd}
@@ -52,14 +53,14 @@ C {devices/lab_pin.sym} 700 -40 0 0 {name=l25 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 740 -70 0 1 {name=l26 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 740 -10 0 1 {name=l27 sig_type=std_logic lab=sx1}
 C {devices/lab_pin.sym} 740 -40 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {mirror: 4/10 um in strong inversion; a short mirror doubled the white noise in hold} 240 20 0 0 0.2 0.2 {}
+T {mirror: 4/10 um in strong inversion; a 4/4 um mirror gave most of the white noise in hold} 240 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 240 100 0 0 {name=rdd w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 240 70 0 1 {name=l29 sig_type=std_logic lab=sd1}
 C {devices/lab_pin.sym} 240 130 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 720 100 0 0 {name=rdx w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 70 0 1 {name=l31 sig_type=std_logic lab=sx1}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {degeneration: 21 kOhm, 50 mV, halves the mirror's noise current} 240 150 0 0 0.2 0.2 {}
+T {degeneration: 20 kOhm, 50 mV, halves the mirror's noise current} 240 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 -40 0 0 {name=mdrv l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -40 0 0 {name=l33 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1300 -70 0 1 {name=l34 sig_type=std_logic lab=out}
@@ -69,7 +70,7 @@ T {second stage: 2 fingers of 10/1 um, 10 uA in weak inversion, gm2 against 5 pF
 C {sg13g2_pr/rppd.sym} 992 -220 0 0 {name=rz w=0.5e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 992 -250 0 1 {name=l37 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 992 -190 0 1 {name=l38 sig_type=std_logic lab=ncz}
-T {rz: 30 squares, 8 kOhm, above 1/gm2 for a zero near the second pole} 1024 -200 0 0 0.2 0.2 {}
+T {rz: 30 squares, 7.8 kOhm, above 1/gm2 for a zero near the second pole} 1024 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 992 -120 0 0 {name=cc model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 992 -150 0 1 {name=l39 sig_type=std_logic lab=ncz}
 C {devices/lab_pin.sym} 992 -90 0 1 {name=l40 sig_type=std_logic lab=out}

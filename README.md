@@ -132,7 +132,7 @@ SIGNOFF OPEN means that all that failed stands in signoff/pending.
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics: bias, ota, dac, phases, gain_core |
+| xschem/ | leaf schematics: bias, ota, ota_sh, dac, phases, gain_core |
 | spice/ | the levels above: gain_stage, alpine_gauge |
 | rtl/ | null_search |
 | flow/ | the OpenROAD flow's settings for null_search, its SDC and the timing script of the flow bench |
