@@ -64,10 +64,11 @@ middlebrook-test:
 		|| { cat middlebrook_loop.log; echo "middlebrook-test: ngspice failed"; exit 1; }
 	python3 scripts/middlebrook_known.py tests/cases/middlebrook_loop.sp build/middlebrook/middlebrook_loop.log
 
-# the bias and DAC sheets are written by scripts, because their arrays are long
+# the bias, DAC and phase sheets are written by scripts, because their arrays and repeated cells are long
 sheets:
 	python3 tools/sheets/gen_bias.py xschem/bias.sch
 	python3 tools/sheets/gen_dac.py xschem/dac.sch
+	python3 tools/sheets/gen_phases.py xschem/phases.sch
 
 # datasheet plots and the table of rows from the signoff run in build/signoff, which RUN names
 datasheet:

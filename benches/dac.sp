@@ -83,9 +83,11 @@ vtick tick 0 pwl(0.0u 0 0.1u 1u 0.2u 0 0.3u 1u 0.4u 0 0.5u 1u 0.6u 0 0.7u 1u 0.8
 + 70.0u 0)
 rtick tick 0 1k
 
-xbias vdd_b 0 ib_amp ib_sh ib_dac vmm vbr bias
+xbias vdd_b 0 ib_amp ib_sh ib_dac ib_ph vmm vbr bias
 xload_amp ib_amp ib_amp vdd_b vdd_b sg13_hv_pmos w=2u l=1.7u
 xload_sh ib_sh ib_sh vdd_b vdd_b sg13_hv_pmos w=2u l=1.7u
+xload_ph ph_mid ph_mid vdd_b vdd_b sg13_hv_pmos w=1u l=4u m=4
+xload_phc ib_ph ib_ph ph_mid vdd_b sg13_hv_pmos w=1u l=1u m=4
 
 xdac vdd_d 0 vddd ib_dac d0 d1 d2 d3 d4 d5 d6 d7 outa outb dac
 vout_a outa bp 0

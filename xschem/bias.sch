@@ -10,12 +10,14 @@ C {iopin.sym} -400 40 0 0 {name=p_vss lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p_ib_amp lab=ib_amp}
 C {iopin.sym} -400 120 0 0 {name=p_ib_sh lab=ib_sh}
 C {iopin.sym} -400 160 0 0 {name=p_ib_dac lab=ib_dac}
-C {iopin.sym} -400 200 0 0 {name=p_vmm lab=vmm}
-C {iopin.sym} -400 240 0 0 {name=p_vbr lab=vbr}
+C {iopin.sym} -400 200 0 0 {name=p_ib_ph lab=ib_ph}
+C {iopin.sym} -400 240 0 0 {name=p_vmm lab=vmm}
+C {iopin.sym} -400 280 0 0 {name=p_vbr lab=vbr}
 T {bias: beta multiplier with cascoded mirrors, start-up, current sinks and reference dividers} -400 -380 0 0 0.5 0.5 {}
 T {Core 2 uA a branch at tt (R = 37 kOhm rppd, K = 4, moderate inversion), so the current follows about kT/(q R).
-Cascode biases vcn and vcp take 0.5 uA each. ib_amp and ib_sh sink 5 uA each, ib_dac 0.5 uA.
+Cascode biases vcn and vcp take 0.5 uA each. ib_amp and ib_sh sink 5 uA each, ib_dac 0.5 uA, ib_ph 0.25 uA.
 vmm = 0.4 vdd from 5 x 55 kOhm (66 kOhm Thevenin, 11 uA), vbr = vdd/12 from 12 x 70 kOhm (64 kOhm, 3.6 uA).
+Each is decoupled by 20 pF of pmos in inversion to vdd: more than 1 V lies across it there, and no MIM is spent.
 Start-up: st sits high through c_kick and a weak pull-up until vn rises, and pulls vp and vcp low. Once running, about 0.1 uA stays in the pull-up.
 The op-amp sinks take vn through a 400 kOhm, 5 pF filter, so that the core does not add to the sampled noise.} -400 -330 0 0 0.3 0.3 {}
 T {core} -40 -120 0 0 0.3 0.3 {}
@@ -250,202 +252,241 @@ N 2320 410 2320 430 {lab=vss}
 C {lab_pin.sym} 2320 430 0 1 {name=l95 sig_type=std_logic lab=vss}
 N 2320 380 2340 380 {lab=vss}
 C {lab_pin.sym} 2340 380 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2500 260 0 0 {name=r_quiet w=0.5e-6 l=770e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {400 k: filter for the op-amp bias} 2540 210 0 0 0.2 0.2 {}
-N 2500 230 2500 210 {lab=vn}
-C {lab_pin.sym} 2500 210 0 1 {name=l97 sig_type=std_logic lab=vn}
-N 2500 290 2500 310 {lab=vn_quiet}
-C {lab_pin.sym} 2500 310 0 1 {name=l98 sig_type=std_logic lab=vn_quiet}
-C {sg13g2_pr/cap_cmim.sym} 2500 420 0 0 {name=c_quiet model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-T {5 pF} 2540 370 0 0 0.2 0.2 {}
-N 2500 390 2500 370 {lab=vn_quiet}
-C {lab_pin.sym} 2500 370 0 1 {name=l99 sig_type=std_logic lab=vn_quiet}
-N 2500 450 2500 470 {lab=vss}
-C {lab_pin.sym} 2500 470 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {vmm and vbr dividers} 2560 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2600 0 0 0 {name=r_vmm0 w=1e-6 l=212.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 2600 -30 2600 -50 {lab=vdd}
-C {lab_pin.sym} 2600 -50 0 1 {name=l101 sig_type=std_logic lab=vdd}
-N 2600 30 2600 50 {lab=vmm_1}
-C {lab_pin.sym} 2600 50 0 1 {name=l102 sig_type=std_logic lab=vmm_1}
-C {sg13g2_pr/rppd.sym} 2600 120 0 0 {name=r_vmm1 w=1e-6 l=212.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 2600 90 2600 70 {lab=vmm_1}
-C {lab_pin.sym} 2600 70 0 1 {name=l103 sig_type=std_logic lab=vmm_1}
-N 2600 150 2600 170 {lab=vmm_2}
-C {lab_pin.sym} 2600 170 0 1 {name=l104 sig_type=std_logic lab=vmm_2}
-C {sg13g2_pr/rppd.sym} 2600 240 0 0 {name=r_vmm2 w=1e-6 l=212.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 2600 210 2600 190 {lab=vmm_2}
-C {lab_pin.sym} 2600 190 0 1 {name=l105 sig_type=std_logic lab=vmm_2}
-N 2600 270 2600 290 {lab=vmm}
-C {lab_pin.sym} 2600 290 0 1 {name=l106 sig_type=std_logic lab=vmm}
-C {sg13g2_pr/rppd.sym} 2600 360 0 0 {name=r_vmm3 w=1e-6 l=212.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 2600 330 2600 310 {lab=vmm}
-C {lab_pin.sym} 2600 310 0 1 {name=l107 sig_type=std_logic lab=vmm}
-N 2600 390 2600 410 {lab=vmm_3}
-C {lab_pin.sym} 2600 410 0 1 {name=l108 sig_type=std_logic lab=vmm_3}
-C {sg13g2_pr/rppd.sym} 2600 480 0 0 {name=r_vmm4 w=1e-6 l=212.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 2600 450 2600 430 {lab=vmm_3}
-C {lab_pin.sym} 2600 430 0 1 {name=l109 sig_type=std_logic lab=vmm_3}
-N 2600 510 2600 530 {lab=vss}
-C {lab_pin.sym} 2600 530 0 1 {name=l110 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2760 360 0 0 {name=c_vmm model=cap_cmim w=115.5e-6 l=115.5e-6 m=1 spiceprefix=X}
-N 2760 330 2760 310 {lab=vmm}
-C {lab_pin.sym} 2760 310 0 1 {name=l111 sig_type=std_logic lab=vmm}
-N 2760 390 2760 410 {lab=vss}
-C {lab_pin.sym} 2760 410 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 3000 0 0 0 {name=r_vbr0 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 3000 -30 3000 -50 {lab=vdd}
-C {lab_pin.sym} 3000 -50 0 1 {name=l113 sig_type=std_logic lab=vdd}
-N 3000 30 3000 50 {lab=vbr_1}
-C {lab_pin.sym} 3000 50 0 1 {name=l114 sig_type=std_logic lab=vbr_1}
-C {sg13g2_pr/rppd.sym} 3000 120 0 0 {name=r_vbr1 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 3000 90 3000 70 {lab=vbr_1}
-C {lab_pin.sym} 3000 70 0 1 {name=l115 sig_type=std_logic lab=vbr_1}
-N 3000 150 3000 170 {lab=vbr_2}
-C {lab_pin.sym} 3000 170 0 1 {name=l116 sig_type=std_logic lab=vbr_2}
-C {sg13g2_pr/rppd.sym} 3000 240 0 0 {name=r_vbr2 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 3000 210 3000 190 {lab=vbr_2}
-C {lab_pin.sym} 3000 190 0 1 {name=l117 sig_type=std_logic lab=vbr_2}
-N 3000 270 3000 290 {lab=vbr_3}
-C {lab_pin.sym} 3000 290 0 1 {name=l118 sig_type=std_logic lab=vbr_3}
-C {sg13g2_pr/rppd.sym} 3000 360 0 0 {name=r_vbr3 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 3000 330 3000 310 {lab=vbr_3}
-C {lab_pin.sym} 3000 310 0 1 {name=l119 sig_type=std_logic lab=vbr_3}
-N 3000 390 3000 410 {lab=vbr_4}
-C {lab_pin.sym} 3000 410 0 1 {name=l120 sig_type=std_logic lab=vbr_4}
-C {sg13g2_pr/rppd.sym} 3000 480 0 0 {name=r_vbr4 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 3000 450 3000 430 {lab=vbr_4}
-C {lab_pin.sym} 3000 430 0 1 {name=l121 sig_type=std_logic lab=vbr_4}
-N 3000 510 3000 530 {lab=vbr_5}
-C {lab_pin.sym} 3000 530 0 1 {name=l122 sig_type=std_logic lab=vbr_5}
-C {sg13g2_pr/rppd.sym} 3000 600 0 0 {name=r_vbr5 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 3000 570 3000 550 {lab=vbr_5}
-C {lab_pin.sym} 3000 550 0 1 {name=l123 sig_type=std_logic lab=vbr_5}
-N 3000 630 3000 650 {lab=vbr_6}
-C {lab_pin.sym} 3000 650 0 1 {name=l124 sig_type=std_logic lab=vbr_6}
-C {sg13g2_pr/rppd.sym} 3160 0 0 0 {name=r_vbr6 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 3160 -30 3160 -50 {lab=vbr_6}
-C {lab_pin.sym} 3160 -50 0 1 {name=l125 sig_type=std_logic lab=vbr_6}
-N 3160 30 3160 50 {lab=vbr_7}
-C {lab_pin.sym} 3160 50 0 1 {name=l126 sig_type=std_logic lab=vbr_7}
-C {sg13g2_pr/rppd.sym} 3160 120 0 0 {name=r_vbr7 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 3160 90 3160 70 {lab=vbr_7}
-C {lab_pin.sym} 3160 70 0 1 {name=l127 sig_type=std_logic lab=vbr_7}
-N 3160 150 3160 170 {lab=vbr_8}
-C {lab_pin.sym} 3160 170 0 1 {name=l128 sig_type=std_logic lab=vbr_8}
-C {sg13g2_pr/rppd.sym} 3160 240 0 0 {name=r_vbr8 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 3160 210 3160 190 {lab=vbr_8}
-C {lab_pin.sym} 3160 190 0 1 {name=l129 sig_type=std_logic lab=vbr_8}
-N 3160 270 3160 290 {lab=vbr_9}
-C {lab_pin.sym} 3160 290 0 1 {name=l130 sig_type=std_logic lab=vbr_9}
-C {sg13g2_pr/rppd.sym} 3160 360 0 0 {name=r_vbr9 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 3160 330 3160 310 {lab=vbr_9}
-C {lab_pin.sym} 3160 310 0 1 {name=l131 sig_type=std_logic lab=vbr_9}
-N 3160 390 3160 410 {lab=vbr_10}
-C {lab_pin.sym} 3160 410 0 1 {name=l132 sig_type=std_logic lab=vbr_10}
-C {sg13g2_pr/rppd.sym} 3160 480 0 0 {name=r_vbr10 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 3160 450 3160 430 {lab=vbr_10}
-C {lab_pin.sym} 3160 430 0 1 {name=l133 sig_type=std_logic lab=vbr_10}
-N 3160 510 3160 530 {lab=vbr}
-C {lab_pin.sym} 3160 530 0 1 {name=l134 sig_type=std_logic lab=vbr}
-C {sg13g2_pr/rppd.sym} 3160 600 0 0 {name=r_vbr11 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 3160 570 3160 550 {lab=vbr}
-C {lab_pin.sym} 3160 550 0 1 {name=l135 sig_type=std_logic lab=vbr}
-N 3160 630 3160 650 {lab=vss}
-C {lab_pin.sym} 3160 650 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3400 600 0 0 {name=c_vbr model=cap_cmim w=115.5e-6 l=115.5e-6 m=1 spiceprefix=X}
-N 3400 570 3400 550 {lab=vbr}
-C {lab_pin.sym} 3400 550 0 1 {name=l137 sig_type=std_logic lab=vbr}
-N 3400 630 3400 650 {lab=vss}
-C {lab_pin.sym} 3400 650 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 260 0 0 {name=mph_c l=1u w=1.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2520 230 2520 210 {lab=ib_ph}
+C {lab_pin.sym} 2520 210 0 1 {name=l97 sig_type=std_logic lab=ib_ph}
+N 2480 260 2460 260 {lab=vcn}
+C {lab_pin.sym} 2460 260 0 0 {name=l98 sig_type=std_logic lab=vcn}
+N 2520 290 2520 310 {lab=nph}
+C {lab_pin.sym} 2520 310 0 1 {name=l99 sig_type=std_logic lab=nph}
+N 2520 260 2540 260 {lab=vss}
+C {lab_pin.sym} 2540 260 0 1 {name=l100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 380 0 0 {name=mph l=4u w=1.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1 of m1: 0.25 uA} 2540 330 0 0 0.2 0.2 {}
+N 2520 350 2520 330 {lab=nph}
+C {lab_pin.sym} 2520 330 0 1 {name=l101 sig_type=std_logic lab=nph}
+N 2480 380 2460 380 {lab=vn}
+C {lab_pin.sym} 2460 380 0 0 {name=l102 sig_type=std_logic lab=vn}
+N 2520 410 2520 430 {lab=vss}
+C {lab_pin.sym} 2520 430 0 1 {name=l103 sig_type=std_logic lab=vss}
+N 2520 380 2540 380 {lab=vss}
+C {lab_pin.sym} 2540 380 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2700 260 0 0 {name=r_quiet w=0.5e-6 l=770e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {400 k: filter for the op-amp bias} 2740 210 0 0 0.2 0.2 {}
+N 2700 230 2700 210 {lab=vn}
+C {lab_pin.sym} 2700 210 0 1 {name=l105 sig_type=std_logic lab=vn}
+N 2700 290 2700 310 {lab=vn_quiet}
+C {lab_pin.sym} 2700 310 0 1 {name=l106 sig_type=std_logic lab=vn_quiet}
+C {sg13g2_pr/cap_cmim.sym} 2700 420 0 0 {name=c_quiet model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+T {5 pF} 2740 370 0 0 0.2 0.2 {}
+N 2700 390 2700 370 {lab=vn_quiet}
+C {lab_pin.sym} 2700 370 0 1 {name=l107 sig_type=std_logic lab=vn_quiet}
+N 2700 450 2700 470 {lab=vss}
+C {lab_pin.sym} 2700 470 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {vmm and vbr dividers} 2760 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=r_vmm0 w=1e-6 l=212.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 2800 -30 2800 -50 {lab=vdd}
+C {lab_pin.sym} 2800 -50 0 1 {name=l109 sig_type=std_logic lab=vdd}
+N 2800 30 2800 50 {lab=vmm_1}
+C {lab_pin.sym} 2800 50 0 1 {name=l110 sig_type=std_logic lab=vmm_1}
+C {sg13g2_pr/rppd.sym} 2800 120 0 0 {name=r_vmm1 w=1e-6 l=212.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 2800 90 2800 70 {lab=vmm_1}
+C {lab_pin.sym} 2800 70 0 1 {name=l111 sig_type=std_logic lab=vmm_1}
+N 2800 150 2800 170 {lab=vmm_2}
+C {lab_pin.sym} 2800 170 0 1 {name=l112 sig_type=std_logic lab=vmm_2}
+C {sg13g2_pr/rppd.sym} 2800 240 0 0 {name=r_vmm2 w=1e-6 l=212.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 2800 210 2800 190 {lab=vmm_2}
+C {lab_pin.sym} 2800 190 0 1 {name=l113 sig_type=std_logic lab=vmm_2}
+N 2800 270 2800 290 {lab=vmm}
+C {lab_pin.sym} 2800 290 0 1 {name=l114 sig_type=std_logic lab=vmm}
+C {sg13g2_pr/rppd.sym} 2800 360 0 0 {name=r_vmm3 w=1e-6 l=212.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 2800 330 2800 310 {lab=vmm}
+C {lab_pin.sym} 2800 310 0 1 {name=l115 sig_type=std_logic lab=vmm}
+N 2800 390 2800 410 {lab=vmm_3}
+C {lab_pin.sym} 2800 410 0 1 {name=l116 sig_type=std_logic lab=vmm_3}
+C {sg13g2_pr/rppd.sym} 2800 480 0 0 {name=r_vmm4 w=1e-6 l=212.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 2800 450 2800 430 {lab=vmm_3}
+C {lab_pin.sym} 2800 430 0 1 {name=l117 sig_type=std_logic lab=vmm_3}
+N 2800 510 2800 530 {lab=vss}
+C {lab_pin.sym} 2800 530 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2960 360 0 0 {name=mc_vmm[44:0] l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {45 x 0.44 pF in inversion: 20 pF, vdd - vmm near 1.8 V} 3000 310 0 0 0.2 0.2 {}
+N 2980 330 2980 350 {lab=vdd}
+C {lab_pin.sym} 2980 350 0 1 {name=l119 sig_type=std_logic lab=vdd}
+N 2940 360 2920 360 {lab=vmm}
+C {lab_pin.sym} 2920 360 0 0 {name=l120 sig_type=std_logic lab=vmm}
+N 2980 390 2980 370 {lab=vdd}
+C {lab_pin.sym} 2980 370 0 1 {name=l121 sig_type=std_logic lab=vdd}
+N 2980 360 3000 360 {lab=vdd}
+C {lab_pin.sym} 3000 360 0 1 {name=l122 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=r_vbr0 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 3200 -30 3200 -50 {lab=vdd}
+C {lab_pin.sym} 3200 -50 0 1 {name=l123 sig_type=std_logic lab=vdd}
+N 3200 30 3200 50 {lab=vbr_1}
+C {lab_pin.sym} 3200 50 0 1 {name=l124 sig_type=std_logic lab=vbr_1}
+C {sg13g2_pr/rppd.sym} 3200 120 0 0 {name=r_vbr1 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 3200 90 3200 70 {lab=vbr_1}
+C {lab_pin.sym} 3200 70 0 1 {name=l125 sig_type=std_logic lab=vbr_1}
+N 3200 150 3200 170 {lab=vbr_2}
+C {lab_pin.sym} 3200 170 0 1 {name=l126 sig_type=std_logic lab=vbr_2}
+C {sg13g2_pr/rppd.sym} 3200 240 0 0 {name=r_vbr2 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 3200 210 3200 190 {lab=vbr_2}
+C {lab_pin.sym} 3200 190 0 1 {name=l127 sig_type=std_logic lab=vbr_2}
+N 3200 270 3200 290 {lab=vbr_3}
+C {lab_pin.sym} 3200 290 0 1 {name=l128 sig_type=std_logic lab=vbr_3}
+C {sg13g2_pr/rppd.sym} 3200 360 0 0 {name=r_vbr3 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 3200 330 3200 310 {lab=vbr_3}
+C {lab_pin.sym} 3200 310 0 1 {name=l129 sig_type=std_logic lab=vbr_3}
+N 3200 390 3200 410 {lab=vbr_4}
+C {lab_pin.sym} 3200 410 0 1 {name=l130 sig_type=std_logic lab=vbr_4}
+C {sg13g2_pr/rppd.sym} 3200 480 0 0 {name=r_vbr4 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 3200 450 3200 430 {lab=vbr_4}
+C {lab_pin.sym} 3200 430 0 1 {name=l131 sig_type=std_logic lab=vbr_4}
+N 3200 510 3200 530 {lab=vbr_5}
+C {lab_pin.sym} 3200 530 0 1 {name=l132 sig_type=std_logic lab=vbr_5}
+C {sg13g2_pr/rppd.sym} 3200 600 0 0 {name=r_vbr5 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 3200 570 3200 550 {lab=vbr_5}
+C {lab_pin.sym} 3200 550 0 1 {name=l133 sig_type=std_logic lab=vbr_5}
+N 3200 630 3200 650 {lab=vbr_6}
+C {lab_pin.sym} 3200 650 0 1 {name=l134 sig_type=std_logic lab=vbr_6}
+C {sg13g2_pr/rppd.sym} 3360 0 0 0 {name=r_vbr6 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 3360 -30 3360 -50 {lab=vbr_6}
+C {lab_pin.sym} 3360 -50 0 1 {name=l135 sig_type=std_logic lab=vbr_6}
+N 3360 30 3360 50 {lab=vbr_7}
+C {lab_pin.sym} 3360 50 0 1 {name=l136 sig_type=std_logic lab=vbr_7}
+C {sg13g2_pr/rppd.sym} 3360 120 0 0 {name=r_vbr7 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 3360 90 3360 70 {lab=vbr_7}
+C {lab_pin.sym} 3360 70 0 1 {name=l137 sig_type=std_logic lab=vbr_7}
+N 3360 150 3360 170 {lab=vbr_8}
+C {lab_pin.sym} 3360 170 0 1 {name=l138 sig_type=std_logic lab=vbr_8}
+C {sg13g2_pr/rppd.sym} 3360 240 0 0 {name=r_vbr8 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 3360 210 3360 190 {lab=vbr_8}
+C {lab_pin.sym} 3360 190 0 1 {name=l139 sig_type=std_logic lab=vbr_8}
+N 3360 270 3360 290 {lab=vbr_9}
+C {lab_pin.sym} 3360 290 0 1 {name=l140 sig_type=std_logic lab=vbr_9}
+C {sg13g2_pr/rppd.sym} 3360 360 0 0 {name=r_vbr9 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 3360 330 3360 310 {lab=vbr_9}
+C {lab_pin.sym} 3360 310 0 1 {name=l141 sig_type=std_logic lab=vbr_9}
+N 3360 390 3360 410 {lab=vbr_10}
+C {lab_pin.sym} 3360 410 0 1 {name=l142 sig_type=std_logic lab=vbr_10}
+C {sg13g2_pr/rppd.sym} 3360 480 0 0 {name=r_vbr10 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 3360 450 3360 430 {lab=vbr_10}
+C {lab_pin.sym} 3360 430 0 1 {name=l143 sig_type=std_logic lab=vbr_10}
+N 3360 510 3360 530 {lab=vbr}
+C {lab_pin.sym} 3360 530 0 1 {name=l144 sig_type=std_logic lab=vbr}
+C {sg13g2_pr/rppd.sym} 3360 600 0 0 {name=r_vbr11 w=1e-6 l=270.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 3360 570 3360 550 {lab=vbr}
+C {lab_pin.sym} 3360 550 0 1 {name=l145 sig_type=std_logic lab=vbr}
+N 3360 630 3360 650 {lab=vss}
+C {lab_pin.sym} 3360 650 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 600 0 0 {name=mc_vbr[44:0] l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {45 x 0.44 pF in inversion: 20 pF, vdd - vbr near 2.6 V} 3640 550 0 0 0.2 0.2 {}
+N 3620 570 3620 590 {lab=vdd}
+C {lab_pin.sym} 3620 590 0 1 {name=l147 sig_type=std_logic lab=vdd}
+N 3580 600 3560 600 {lab=vbr}
+C {lab_pin.sym} 3560 600 0 0 {name=l148 sig_type=std_logic lab=vbr}
+N 3620 630 3620 610 {lab=vdd}
+C {lab_pin.sym} 3620 610 0 1 {name=l149 sig_type=std_logic lab=vdd}
+N 3620 600 3640 600 {lab=vdd}
+C {lab_pin.sym} 3640 600 0 1 {name=l150 sig_type=std_logic lab=vdd}
 T {estimated wire loads} -40 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 820 0 0 {name=cw_vn model=cparasitic C=5f spiceprefix=X}
 N 0 790 0 770 {lab=vn}
-C {lab_pin.sym} 0 770 0 1 {name=l139 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 0 770 0 1 {name=l151 sig_type=std_logic lab=vn}
 N 0 850 0 870 {lab=vss}
-C {lab_pin.sym} 0 870 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 870 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 120 820 0 0 {name=cw_vn_quiet model=cparasitic C=5f spiceprefix=X}
 N 120 790 120 770 {lab=vn_quiet}
-C {lab_pin.sym} 120 770 0 1 {name=l141 sig_type=std_logic lab=vn_quiet}
+C {lab_pin.sym} 120 770 0 1 {name=l153 sig_type=std_logic lab=vn_quiet}
 N 120 850 120 870 {lab=vss}
-C {lab_pin.sym} 120 870 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 870 0 1 {name=l154 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 240 820 0 0 {name=cw_vp model=cparasitic C=5f spiceprefix=X}
 N 240 790 240 770 {lab=vp}
-C {lab_pin.sym} 240 770 0 1 {name=l143 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 240 770 0 1 {name=l155 sig_type=std_logic lab=vp}
 N 240 850 240 870 {lab=vss}
-C {lab_pin.sym} 240 870 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 870 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 360 820 0 0 {name=cw_vcn model=cparasitic C=5f spiceprefix=X}
 N 360 790 360 770 {lab=vcn}
-C {lab_pin.sym} 360 770 0 1 {name=l145 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 360 770 0 1 {name=l157 sig_type=std_logic lab=vcn}
 N 360 850 360 870 {lab=vss}
-C {lab_pin.sym} 360 870 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 870 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 480 820 0 0 {name=cw_vcp model=cparasitic C=5f spiceprefix=X}
 N 480 790 480 770 {lab=vcp}
-C {lab_pin.sym} 480 770 0 1 {name=l147 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 480 770 0 1 {name=l159 sig_type=std_logic lab=vcp}
 N 480 850 480 870 {lab=vss}
-C {lab_pin.sym} 480 870 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 870 0 1 {name=l160 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 820 0 0 {name=cw_n1 model=cparasitic C=5f spiceprefix=X}
 N 600 790 600 770 {lab=n1}
-C {lab_pin.sym} 600 770 0 1 {name=l149 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 600 770 0 1 {name=l161 sig_type=std_logic lab=n1}
 N 600 850 600 870 {lab=vss}
-C {lab_pin.sym} 600 870 0 1 {name=l150 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 870 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 720 820 0 0 {name=cw_n2 model=cparasitic C=5f spiceprefix=X}
 N 720 790 720 770 {lab=n2}
-C {lab_pin.sym} 720 770 0 1 {name=l151 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 720 770 0 1 {name=l163 sig_type=std_logic lab=n2}
 N 720 850 720 870 {lab=vss}
-C {lab_pin.sym} 720 870 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 870 0 1 {name=l164 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 840 820 0 0 {name=cw_s_core model=cparasitic C=5f spiceprefix=X}
 N 840 790 840 770 {lab=s_core}
-C {lab_pin.sym} 840 770 0 1 {name=l153 sig_type=std_logic lab=s_core}
+C {lab_pin.sym} 840 770 0 1 {name=l165 sig_type=std_logic lab=s_core}
 N 840 850 840 870 {lab=vss}
-C {lab_pin.sym} 840 870 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 840 870 0 1 {name=l166 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 960 820 0 0 {name=cw_p3 model=cparasitic C=5f spiceprefix=X}
 N 960 790 960 770 {lab=p3}
-C {lab_pin.sym} 960 770 0 1 {name=l155 sig_type=std_logic lab=p3}
+C {lab_pin.sym} 960 770 0 1 {name=l167 sig_type=std_logic lab=p3}
 N 960 850 960 870 {lab=vss}
-C {lab_pin.sym} 960 870 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 960 870 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1080 820 0 0 {name=cw_p4 model=cparasitic C=5f spiceprefix=X}
 N 1080 790 1080 770 {lab=p4}
-C {lab_pin.sym} 1080 770 0 1 {name=l157 sig_type=std_logic lab=p4}
+C {lab_pin.sym} 1080 770 0 1 {name=l169 sig_type=std_logic lab=p4}
 N 1080 850 1080 870 {lab=vss}
-C {lab_pin.sym} 1080 870 0 1 {name=l158 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1080 870 0 1 {name=l170 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1200 820 0 0 {name=cw_ncp model=cparasitic C=5f spiceprefix=X}
 N 1200 790 1200 770 {lab=ncp}
-C {lab_pin.sym} 1200 770 0 1 {name=l159 sig_type=std_logic lab=ncp}
+C {lab_pin.sym} 1200 770 0 1 {name=l171 sig_type=std_logic lab=ncp}
 N 1200 850 1200 870 {lab=vss}
-C {lab_pin.sym} 1200 870 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 870 0 1 {name=l172 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1320 820 0 0 {name=cw_st model=cparasitic C=5f spiceprefix=X}
 N 1320 790 1320 770 {lab=st}
-C {lab_pin.sym} 1320 770 0 1 {name=l161 sig_type=std_logic lab=st}
+C {lab_pin.sym} 1320 770 0 1 {name=l173 sig_type=std_logic lab=st}
 N 1320 850 1320 870 {lab=vss}
-C {lab_pin.sym} 1320 870 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 870 0 1 {name=l174 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1440 820 0 0 {name=cw_na model=cparasitic C=5f spiceprefix=X}
 N 1440 790 1440 770 {lab=na}
-C {lab_pin.sym} 1440 770 0 1 {name=l163 sig_type=std_logic lab=na}
+C {lab_pin.sym} 1440 770 0 1 {name=l175 sig_type=std_logic lab=na}
 N 1440 850 1440 870 {lab=vss}
-C {lab_pin.sym} 1440 870 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1440 870 0 1 {name=l176 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1560 820 0 0 {name=cw_nsh model=cparasitic C=5f spiceprefix=X}
 N 1560 790 1560 770 {lab=nsh}
-C {lab_pin.sym} 1560 770 0 1 {name=l165 sig_type=std_logic lab=nsh}
+C {lab_pin.sym} 1560 770 0 1 {name=l177 sig_type=std_logic lab=nsh}
 N 1560 850 1560 870 {lab=vss}
-C {lab_pin.sym} 1560 870 0 1 {name=l166 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1560 870 0 1 {name=l178 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1680 820 0 0 {name=cw_nd model=cparasitic C=5f spiceprefix=X}
 N 1680 790 1680 770 {lab=nd}
-C {lab_pin.sym} 1680 770 0 1 {name=l167 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 1680 770 0 1 {name=l179 sig_type=std_logic lab=nd}
 N 1680 850 1680 870 {lab=vss}
-C {lab_pin.sym} 1680 870 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 820 0 0 {name=cw_ib_amp model=cparasitic C=5f spiceprefix=X}
-N 1800 790 1800 770 {lab=ib_amp}
-C {lab_pin.sym} 1800 770 0 1 {name=l169 sig_type=std_logic lab=ib_amp}
+C {lab_pin.sym} 1680 870 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 820 0 0 {name=cw_nph model=cparasitic C=5f spiceprefix=X}
+N 1800 790 1800 770 {lab=nph}
+C {lab_pin.sym} 1800 770 0 1 {name=l181 sig_type=std_logic lab=nph}
 N 1800 850 1800 870 {lab=vss}
-C {lab_pin.sym} 1800 870 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 820 0 0 {name=cw_ib_sh model=cparasitic C=5f spiceprefix=X}
-N 1920 790 1920 770 {lab=ib_sh}
-C {lab_pin.sym} 1920 770 0 1 {name=l171 sig_type=std_logic lab=ib_sh}
+C {lab_pin.sym} 1800 870 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1920 820 0 0 {name=cw_ib_amp model=cparasitic C=5f spiceprefix=X}
+N 1920 790 1920 770 {lab=ib_amp}
+C {lab_pin.sym} 1920 770 0 1 {name=l183 sig_type=std_logic lab=ib_amp}
 N 1920 850 1920 870 {lab=vss}
-C {lab_pin.sym} 1920 870 0 1 {name=l172 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2040 820 0 0 {name=cw_ib_dac model=cparasitic C=5f spiceprefix=X}
-N 2040 790 2040 770 {lab=ib_dac}
-C {lab_pin.sym} 2040 770 0 1 {name=l173 sig_type=std_logic lab=ib_dac}
+C {lab_pin.sym} 1920 870 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2040 820 0 0 {name=cw_ib_sh model=cparasitic C=5f spiceprefix=X}
+N 2040 790 2040 770 {lab=ib_sh}
+C {lab_pin.sym} 2040 770 0 1 {name=l185 sig_type=std_logic lab=ib_sh}
 N 2040 850 2040 870 {lab=vss}
-C {lab_pin.sym} 2040 870 0 1 {name=l174 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2040 870 0 1 {name=l186 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2160 820 0 0 {name=cw_ib_dac model=cparasitic C=5f spiceprefix=X}
+N 2160 790 2160 770 {lab=ib_dac}
+C {lab_pin.sym} 2160 770 0 1 {name=l187 sig_type=std_logic lab=ib_dac}
+N 2160 850 2160 870 {lab=vss}
+C {lab_pin.sym} 2160 870 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2280 820 0 0 {name=cw_ib_ph model=cparasitic C=5f spiceprefix=X}
+N 2280 790 2280 770 {lab=ib_ph}
+C {lab_pin.sym} 2280 770 0 1 {name=l189 sig_type=std_logic lab=ib_ph}
+N 2280 850 2280 870 {lab=vss}
+C {lab_pin.sym} 2280 870 0 1 {name=l190 sig_type=std_logic lab=vss}

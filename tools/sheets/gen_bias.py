@@ -3,14 +3,18 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sch import Sheet
 
+# decoupling of vmm and vbr: pmos units at the kit's widest finger and longest gate
+DECOUPLING_UNITS, DECOUPLING_W, DECOUPLING_L = 45, 10, 10
+
 s = Sheet('gen_bias.py')
-for i, net in enumerate(['vdd', 'vss', 'ib_amp', 'ib_sh', 'ib_dac', 'vmm', 'vbr']):
+for i, net in enumerate(['vdd', 'vss', 'ib_amp', 'ib_sh', 'ib_dac', 'ib_ph', 'vmm', 'vbr']):
     s.port(net, -400, i * 40)
 
 s.text('bias: beta multiplier with cascoded mirrors, start-up, current sinks and reference dividers', -400, -380, 0.5)
 s.text('Core 2 uA a branch at tt (R = 37 kOhm rppd, K = 4, moderate inversion), so the current follows about kT/(q R).\n'
-       'Cascode biases vcn and vcp take 0.5 uA each. ib_amp and ib_sh sink 5 uA each, ib_dac 0.5 uA.\n'
+       'Cascode biases vcn and vcp take 0.5 uA each. ib_amp and ib_sh sink 5 uA each, ib_dac 0.5 uA, ib_ph 0.25 uA.\n'
        'vmm = 0.4 vdd from 5 x 55 kOhm (66 kOhm Thevenin, 11 uA), vbr = vdd/12 from 12 x 70 kOhm (64 kOhm, 3.6 uA).\n'
+       'Each is decoupled by 20 pF of pmos in inversion to vdd: more than 1 V lies across it there, and no MIM is spent.\n'
        'Start-up: st sits high through c_kick and a weak pull-up until vn rises, and pulls vp and vcp low. Once running, about 0.1 uA stays in the pull-up.\n'
        'The op-amp sinks take vn through a 400 kOhm, 5 pF filter, so that the core does not add to the sampled noise.',
        -400, -330, 0.3)
@@ -49,33 +53,38 @@ s.nmos('msu_kick_vcp', x2 + 600, y0 + 260, 1, 1, d='vcp', g='st', s='vss')
 # sinks
 x3 = 1900
 s.text('current sinks', x3 - 40, y0 - 120)
-for i, (name, out, mid, m, w) in enumerate([('amp', 'ib_amp', 'na', 5, 5), ('sh', 'ib_sh', 'nsh', 5, 5), ('dac', 'ib_dac', 'nd', 1, 2.5)]):
+sinks = [('amp', 'ib_amp', 'na', 5, 5), ('sh', 'ib_sh', 'nsh', 5, 5), ('dac', 'ib_dac', 'nd', 1, 2.5), ('ph', 'ib_ph', 'nph', 1, 1.25)]
+for i, (name, out, mid, m, w) in enumerate(sinks):
     x = x3 + 200 * i
     s.nmos(f'm{name}_c', x, y0 + 260, w, 1, d=out, g='vcn', s=mid, m=m)
-    s.nmos(f'm{name}', x, y0 + 380, w, 4, d=mid, g='vn' if name == 'dac' else 'vn_quiet', s='vss', m=m,
+    s.nmos(f'm{name}', x, y0 + 380, w, 4, d=mid, g='vn_quiet' if name in ('amp', 'sh') else 'vn', s='vss', m=m,
            why=f'{m} of m1: {0.5 * m * w / 2.5:g} uA')
 
 # The core's current noise reaches the op-amp inputs through their bias and doubled the sampled
 # noise, so the op-amp sinks see vn through 400 k and 5 pF (80 kHz). The capacitor is kept small
 # because the core charges it at start-up.
-s.rppd('r_quiet', x3 + 600, y0 + 260, 0.5, 770, p='vn', n='vn_quiet', why='400 k: filter for the op-amp bias')
-s.mim('c_quiet', x3 + 600, y0 + 420, 57.7, 57.7, top='vn_quiet', bot='vss', why='5 pF')
+s.rppd('r_quiet', x3 + 800, y0 + 260, 0.5, 770, p='vn', n='vn_quiet', why='400 k: filter for the op-amp bias')
+s.mim('c_quiet', x3 + 800, y0 + 420, 57.7, 57.7, top='vn_quiet', bot='vss', why='5 pF')
 
 # dividers
-x4 = 2600
+x4 = 2800
 s.text('vmm and vbr dividers', x4 - 40, y0 - 120)
 chain = ['vdd', 'vmm_1', 'vmm_2', 'vmm', 'vmm_3', 'vss']
 for i in range(5):
     s.rppd(f'r_vmm{i}', x4, y0 + 120 * i, 1, 212.5, p=chain[i], n=chain[i + 1])
-s.mim('c_vmm', x4 + 160, y0 + 360, 115.5, 115.5, top='vmm', bot='vss')
+s.device('sg13g2_pr/sg13_hv_pmos.sym', f'mc_vmm[{DECOUPLING_UNITS - 1}:0]', x4 + 160, y0 + 360,
+         f'l={DECOUPLING_L}u w={DECOUPLING_W}u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X',
+         {'S': 'vdd', 'G': 'vmm', 'D': 'vdd', 'B': 'vdd'}, why=f'{DECOUPLING_UNITS} x 0.44 pF in inversion: 20 pF, vdd - vmm near 1.8 V')
 chain = ['vdd'] + [f'vbr_{i}' for i in range(1, 11)] + ['vbr', 'vss']
 for i in range(12):
     s.rppd(f'r_vbr{i}', x4 + 400 + 160 * (i // 6), y0 + 120 * (i % 6), 1, 270.5, p=chain[i], n=chain[i + 1])
-s.mim('c_vbr', x4 + 800, y0 + 600, 115.5, 115.5, top='vbr', bot='vss')
+s.device('sg13g2_pr/sg13_hv_pmos.sym', f'mc_vbr[{DECOUPLING_UNITS - 1}:0]', x4 + 800, y0 + 600,
+         f'l={DECOUPLING_L}u w={DECOUPLING_W}u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X',
+         {'S': 'vdd', 'G': 'vbr', 'D': 'vdd', 'B': 'vdd'}, why=f'{DECOUPLING_UNITS} x 0.44 pF in inversion: 20 pF, vdd - vbr near 2.6 V')
 
 # estimated wire loads
 s.text('estimated wire loads', x0 - 40, y0 + 700)
-nets = ['vn', 'vn_quiet', 'vp', 'vcn', 'vcp', 'n1', 'n2', 's_core', 'p3', 'p4', 'ncp', 'st', 'na', 'nsh', 'nd', 'ib_amp', 'ib_sh', 'ib_dac']
+nets = ['vn', 'vn_quiet', 'vp', 'vcn', 'vcp', 'n1', 'n2', 's_core', 'p3', 'p4', 'ncp', 'st', 'na', 'nsh', 'nd', 'nph', 'ib_amp', 'ib_sh', 'ib_dac', 'ib_ph']
 for i, net in enumerate(nets):
     s.wire_cap(net, x0 + 120 * i, y0 + 820)
 
