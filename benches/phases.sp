@@ -24,7 +24,7 @@ xphases vdd_phases 0 vddd clk ib_ph p1a p1a_b p1d p1d_b p2a p2a_b p2d p2d_b ra r
 xcore vdd 0 vmm vbr vbr vbr p1a p1a_b p1d p1d_b p2a p2a_b p2d p2d_b ra rd pr ps ph ph_b
 + vmm vmm vmm vmm vmm vmm gain_core
 
-.tran 0.5u 1.2m uic
+.tran 20n 1.2m uic
 .save v(clk) v(p1a) v(p1d) v(p2a) v(p2d) v(ra) v(rd) v(pr) v(ps) v(ph) v(ph_b) i(vp_phases)
 
 * second period: clk rises at 600 us, R ends near 672 us, clk falls at 850 us
