@@ -10,20 +10,31 @@ are from the schematic runs named in the README unless a sentence says otherwise
 Timing
 ------
 
-clk runs at 2 kHz. While it is high (phase 1) the amplifier amplifies and the sample-and-hold
-tracks the amplifier's output. While it is low (phase 2) the amplifier resets and the
-sample-and-hold holds, so vout is valid for the 250 us of phase 2. The ADC decides the sign of
-vout - vmm late in phase 2, and null_search takes that decision on the next rising clk edge.
+clk runs at 2 kHz. Phase 1 (clk high) is split into R, the first t_R (72 us at tt), and S, the
+rest. In R the amplifier comes out of reset with C1 and C1' still on vbr, and the sample-and-hold
+resets and takes that level. In S the bottom plates go to the bridge and the sample-and-hold holds
+S minus R. While clk is low (phase 2) the amplifier resets and vout holds for the ADC, which
+decides the sign of vout - vmm late in phase 2, and null_search takes that decision on the next
+rising clk edge.
 
 | phase | high while | drives |
 |---|---|---|
-| p1a | clk high, falls first | sw7, sw7' (sample-and-hold feedback) |
-| p1d | clk high, falls about 0.25 us after p1a | sw1, sw4, sw6 and twins |
-| p2a | clk low, falls first | sw3, sw3' (amplifier reset) |
-| p2d | clk low, falls about 0.25 us after p2a | sw2, sw5, sw8 and twins |
+| p1a | phase 1, falls first | sw6, sw6' (S sample) |
+| p1d | phase 1 | sw4 and twin |
+| p2a | phase 2, falls first | sw3, sw3' (amplifier reset) |
+| p2d | phase 2 | sw5 and twin |
+| ra | R, falls first at t_R | sw7, sw7' (sample-and-hold reset) |
+| rd | R | sw8 and twin |
+| pr | phase 2 and R | sw2 and twin |
+| ps | S | sw1 and twin |
+| ph | S and phase 2 | sw9 and twin |
 
-p1d and p2d never overlap, with about 0.37 us between them at tt (0.30 us at ff_hot). Each phase
-has a complement for the pmos halves of the transmission gates.
+Every delayed phase falls at least 100 ns after the advanced one of its edge, and the two phases
+of each pair (p1d and p2d, rd and ph, ps and pr) are at least 200 ns apart. t_R comes from a ramp
+of a bias current into MIM against the drop of a bias current across rppd, so it follows the
+amplifier's time constant over the corners. The design note "Phase generator" gives the timer,
+the delays and the figures at every corner. Each transmission gate's phase has a complement for
+its pmos half.
 
 gain_core
 ---------
@@ -148,8 +159,12 @@ otherwise doubles the noise sampled on the amplifier's inputs.
 |---|---|
 | ib_amp, ib_sh | sinks of 5 uA, one for each op-amp |
 | ib_dac | sink of 0.5 uA for the DAC reference |
-| vmm | 0.4 vdd from 5 x 55 kOhm, 20 pF of MIM |
-| vbr | vdd / 12 (0.25 V at 3 V) from 12 x 70 kOhm, 20 pF of MIM |
+| ib_ph | sink of 0.25 uA for the phase generator's timer |
+| vmm | 0.4 vdd from 5 x 55 kOhm, 20 pF of pmos in inversion to vdd |
+| vbr | vdd / 12 (0.25 V at 3 V) from 12 x 70 kOhm, 20 pF of pmos in inversion to vdd |
+
+The decoupling of vmm and vbr and its C-V over the corners are in the design note "Bias:
+decoupling of vmm and vbr, and the timer's sink".
 
 dac
 ---
