@@ -29,7 +29,7 @@ s.text('Phase 2 (clk low): p2a, p2d, pr, ph. R (first t_R of phase 1): p1a, p1d,
        't_R: a ramp of one unit current into C_TIMER reaches the drop of eight units across R_REF, so t_R = 8 R_REF C_TIMER,\n'
        'an rppd-times-MIM product that follows the amplifier loop, whose time constant goes as the bias rppd times Cc.\n'
        'Advances and gaps charge a small MIM with 4 units, so they need the bias to run and fail safe without it.\n'
-       'ib takes about 0.25 uA at tt; the block draws about 1.2 uA from vdd when idle.',
+       'ib takes about 0.25 uA at tt; the block draws about 1.1 uA from vdd when idle.',
        -400, -330, 0.3)
 
 COL, ROW = 380, 170
@@ -86,7 +86,7 @@ def delay(g, col, name, inp, out, side, why, row=0):
     pmos(g, col + 2, row, f'{name}_ip', 1, 1, out, f'{name}_c', 'vdd', 'senses the slow ramp; 1 um long to cut its crowbar current')
     nmos(g, col + 2, row + 1, f'{name}_in', 0.5, 1, out, f'{name}_c', 'vss', 'pull-down of the sense inverter')
     x, y = g.at(col + 1, row + 2)
-    s.wire_cap(f'{name}_c', x, y)
+    s.wire_cap(f'{name}_c', x, y, why='wire estimate')
 
 
 def driver(g, col, name, a, y_b, y, why, row=0):
@@ -200,6 +200,6 @@ nets = ['clk', 'clk_b', 'clk_buf', 'ls', 'ls_b', 'ck', 'ck_b', 'vpb', 'ib', 'vre
         'ns', 'np', 'xs', 'xp', 'ds', 'dp', 'p1a_b', 'p1d_b', 'p2a_b', 'p2d_b', 'ra_b', 'rd_b', 'ps_b', 'pr_b']
 for k, net in enumerate(nets):
     x, y = g.at(k % 12, k // 12)
-    s.wire_cap(net, x, y)
+    s.wire_cap(net, x, y, why='wire estimate')
 
 s.write(sys.argv[1])

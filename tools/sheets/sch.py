@@ -54,8 +54,8 @@ class Sheet:
         self.device('sg13g2_pr/cap_cmim.sym', name, x, y,
                     f'model=cap_cmim w={w}e-6 l={l}e-6 m=1 spiceprefix=X', {'c0': top, 'c1': bot}, why)
 
-    def wire_cap(self, net, x, y, c='5f'):
-        self.device('sg13g2_pr/cap_cpara.sym', f'cw_{net}', x, y, f'model=cparasitic C={c} spiceprefix=X', {'c0': net, 'c1': 'vss'})
+    def wire_cap(self, net, x, y, c='5f', why=None):
+        self.device('sg13g2_pr/cap_cpara.sym', f'cw_{net}', x, y, f'model=cparasitic C={c} spiceprefix=X', {'c0': net, 'c1': 'vss'}, why)
 
     def write(self, path):
         open(path, 'w').write('\n'.join(self.lines) + '\n')
