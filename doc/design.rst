@@ -31,9 +31,12 @@ that decision on the next rising clk edge.
 | ps | S | sw1 and twin (C1 on the bridge) |
 | ph | S and phase 2 | sw9 and twin (Cf from s_inn to s_out) |
 
-Each pair that hands a node from one level to another (p1d and p2d, pr and ps, rd and ph) never
-overlaps, and every switch at an op-amp input opens on an advanced phase before anything else
-moves. The phase generator and its timer are described in the design note "Phase generator".
+Every delayed phase falls at least 100 ns after the advanced one of its edge, and the two phases
+of each pair (p1d and p2d, rd and ph, ps and pr) are at least 200 ns apart. t_R comes from a ramp
+of a bias current into MIM against the drop of a bias current across rppd, so it follows the
+amplifier's time constant over the corners. The design note "Phase generator" gives the timer,
+the delays and the figures at every corner. Each transmission gate's phase has a complement for
+its pmos half.
 
 gain_core
 ---------
@@ -107,8 +110,12 @@ otherwise doubles the noise sampled on the amplifier's inputs.
 |---|---|
 | ib_amp, ib_sh | sinks of 5 uA, one for each op-amp |
 | ib_dac | sink of 0.5 uA for the DAC reference |
-| vmm | 0.4 vdd from 5 x 55 kOhm, 20 pF of MIM |
-| vbr | vdd / 12 (0.25 V at 3 V) from 12 x 70 kOhm, 20 pF of MIM |
+| ib_ph | sink of 0.25 uA for the phase generator's timer |
+| vmm | 0.4 vdd from 5 x 55 kOhm, 20 pF of pmos in inversion to vdd |
+| vbr | vdd / 12 (0.25 V at 3 V) from 12 x 70 kOhm, 20 pF of pmos in inversion to vdd |
+
+The decoupling of vmm and vbr and its C-V over the corners are in the design note "Bias:
+decoupling of vmm and vbr, and the timer's sink".
 
 dac
 ---
