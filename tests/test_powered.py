@@ -58,7 +58,7 @@ class Decks(unittest.TestCase):
         self.assertTrue(lines[0].startswith("loop: "))
         self.assertEqual(lines[1:3], ['.include "/run/header.spice"', '.include "/run/cells.spice"'])
         self.assertIn(f'.include "{ROOT / "benches" / "stage.inc"}"', lines)
-        self.assertEqual(lines.count(f'.include "{ROOT / "benches" / "middlebrook.inc"}"'), 4)
+        self.assertEqual(lines.count(f'.include "{ROOT / "benches" / "middlebrook.inc"}"'), 6)
         self.assertIn(".include stage_nodeset.inc", lines)
 
     def test_injections_follow_the_middlebrook_lines(self):
@@ -67,7 +67,7 @@ class Decks(unittest.TestCase):
         bench = (ROOT / "benches" / "loop.sp").read_text()
         loops = re.findall(r"^set mb_loop = (\w+) mb_vz = (\w+) mb_iz = (\w+) mb_drv = (\w+) mb_load = (\w+)$",
                            bench, re.M)
-        self.assertEqual([name for name, *_ in loops], ["reset", "hold", "amplify", "sample"])
+        self.assertEqual([name for name, *_ in loops], ["reset", "hold", "amplify_r", "sh_reset", "amplify", "transfer"])
         for name, series, shunt, driver, load in loops:
             with self.subTest(name):
                 self.assertRegex(circuit, rf"(?m)^{series} {load} {driver} dc 0 ac 0$")
