@@ -13,6 +13,11 @@ ibridge 0 bp dc 0 ac 1u
 * a test current into the sample-and-hold's floating input, for the gain of its frozen charge
 isinp 0 s_inp dc 0 ac 0
 
+* Charge frozen on the sample-and-hold's inputs when sw7 and sw7' open, as a voltage: Csh and Cf
+* are equal, so each bottom plate counts half.
+bq_sh q_sh 0 v=v(s_inn) - 0.5*v(xcore.csh_bot) - 0.5*v(xcore.cf_bot)
++ - v(s_inp) + 0.5*v(xcore.cshd_bot) + 0.5*v(xcore.cfd_bot)
+
 .control
 * Noise is only worth reading around the switched circuit's own operating point. Where the
 * operating point lands elsewhere, the bench prints no figure, so the row fails rather than
@@ -26,14 +31,18 @@ set wr_singlescale
 .control
 noise v(vout,vmm) ibridge dec 20 1 1g
 
-* R: the sample-and-hold's inputs while its reset switches are closed, frozen when they open
+* R: the charge on the sample-and-hold's inputs while its reset switches are closed, frozen when
+* they open, with every device's part, so that scripts/noise.py can leave out the amplifier's
 alterparam state=1
 reset
 .endc
 .include stage_op.inc
 .control
-noise v(s_inn,s_inp) ibridge dec 20 1 1g
-wrdata noise_frozen.txt noise3.onoise_spectrum
+noise v(q_sh) ibridge dec 20 1 1g 1
+setplot noise3
+set wr_vecnames
+wrdata noise_frozen.txt all
+unset wr_vecnames
 
 * S: the amplifier's output, which the sample-and-hold takes twice; scripts/noise.py weights
 * its spectrum by the time between the two samples

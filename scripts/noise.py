@@ -4,12 +4,14 @@
 The amplifier's phase-1 noise reaches the held sample as the difference of two samples of a_out,
 so its spectrum in the S state is weighted by 4 sin^2(pi f T), with T from the end of R to the end
 of phase 1 as the phase generator makes it at this corner. The sample-and-hold's own op-amp noise
-and the kT/C of its reset switches freeze on its inputs when those switches open (R state) and
-reach vout through its noise gain; the op-amp's slow noise is still there when the ADC decides,
-so that spectrum is weighted by the time from the end of R to the decision. Its noise on vout in
-hold, which the ADC samples, is counted in full besides, which counts its white part once more
-than it reaches the ADC. What froze in the amplifier at the end of reset is in both of the
-amplifier's samples and cancels, so it is not counted.
+and the noise of its switches freeze as charge on its inputs when its reset switches open (R
+state) and reach vout through its noise gain. The op-amp's slow noise is still there when the ADC
+decides, so that spectrum is weighted by the time from the end of R to the decision, which also
+counts the one-time kT/C of the reset switches twice. The amplifier's own devices reach that
+charge through a_out, where the amplifier's part has counted them already, so they are left out
+of it. The sample-and-hold's noise on vout in hold, which the ADC samples, is counted in full
+besides. What froze in the amplifier at the end of reset is in both of the amplifier's samples
+and cancels, so it is not counted.
 """
 
 import math
@@ -18,6 +20,7 @@ import sys
 from pathlib import Path
 
 import cds_noise
+import ota_noise
 from channel import SimulationFailed, require_signoff, simulate
 from powered import deck, figures, power_up
 
@@ -25,6 +28,31 @@ PHASE_ONE = 250e-6
 # the ADC decides 200 us into phase 2, as the channel benches' strobe does
 DECISION = 200e-6
 NEEDED = ["gain_amp", "gain_channel", "sh_noise_gain", "vn_hold_out_uv"]
+AMPLIFIER = "xamp"
+
+
+def frozen_spectrum(names, columns, left_out=AMPLIFIER):
+    """The spectrum of the frozen charge without the devices inside one instance, from a noise
+    table with every device's part."""
+    if ota_noise.TOTAL not in names:
+        raise ValueError(f"no {ota_noise.TOTAL} column")
+    frequency = columns[0]
+    total = columns[names.index(ota_noise.TOTAL)]
+    kept = [0.0] * len(frequency)
+    every = [0.0] * len(frequency)
+    found = ota_noise.sources(names)
+    if not any(ota_noise.short_name(device, left_out) for _, device, _ in found):
+        raise ValueError(f"no noise source inside {left_out}")
+    for index, device, _ in found:
+        inside = ota_noise.short_name(device, left_out) is not None
+        for point, value in enumerate(columns[index]):
+            every[point] += value * value
+            if not inside:
+                kept[point] += value * value
+    for point, (part, whole) in enumerate(zip(every, total)):
+        if abs(part - whole * whole) > 0.02 * whole * whole + 1e-40:
+            raise ValueError(f"the sources do not add up to {ota_noise.TOTAL} at {frequency[point]:g} Hz")
+    return list(zip(frequency, (math.sqrt(value) for value in kept)))
 
 
 def sample_interval(tr_us):
@@ -68,8 +96,8 @@ def main(argv=None):
     try:
         period = sample_interval(float(timing["tr_us"]))
         spectrum = cds_noise.read_spectrum(folder / "noise_amplifier.txt")
-        frozen_spectrum = cds_noise.read_spectrum(folder / "noise_frozen.txt")
-        parts = contributions(printed, spectrum, period, frozen_spectrum, period + DECISION)
+        frozen = frozen_spectrum(*ota_noise.read_table(folder / "noise_frozen.txt"))
+        parts = contributions(printed, spectrum, period, frozen, period + DECISION)
     except (OSError, ValueError) as error:
         raise SystemExit(str(error))
     print(f"sample_interval_us = {period * 1e6:.4g}")

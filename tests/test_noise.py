@@ -44,6 +44,45 @@ class KnownAnswer(unittest.TestCase):
             self.assertAlmostEqual(two[name] * 2, one[name], delta=1e-9)
 
 
+def table(amplifier, switch, total_scale=1.0):
+    """A noise table as ngspice writes it with every device's part: the amplifier's input device and
+    a switch of the core, each with its total and one source, flat densities in V/sqrt(Hz)."""
+    names = ["frequency", "onoise_spectrum",
+             "onoise_n.xamp.xminp.nsg13_hv_pmos", "onoise_n.xamp.xminp.nsg13_hv_pmos_idid",
+             "onoise_n.xcore.x65.nsg13_hv_nmos", "onoise_n.xcore.x65.nsg13_hv_nmos_idid"]
+    frequency = [1.0, 1e3, 1e6]
+    total = math.sqrt(amplifier ** 2 + switch ** 2) * total_scale
+    columns = [frequency, [total] * 3, [amplifier] * 3, [amplifier] * 3, [switch] * 3, [switch] * 3]
+    return names, columns
+
+
+class Frozen(unittest.TestCase):
+    def test_the_amplifier_is_left_out(self):
+        spectrum = noise.frozen_spectrum(*table(30e-9, 10e-9))
+        self.assertEqual([f for f, _ in spectrum], [1.0, 1e3, 1e6])
+        for _, density in spectrum:
+            self.assertAlmostEqual(density, 10e-9, delta=1e-15)
+
+    def test_unequal_parts_in_the_other_order(self):
+        for _, density in noise.frozen_spectrum(*table(10e-9, 30e-9)):
+            self.assertAlmostEqual(density, 30e-9, delta=1e-15)
+
+    def test_parts_that_miss_the_total_fail(self):
+        with self.assertRaises(ValueError):
+            noise.frozen_spectrum(*table(30e-9, 10e-9, total_scale=1.5))
+
+    def test_no_amplifier_fails(self):
+        names, columns = table(30e-9, 10e-9)
+        names = [name.replace("xamp", "xother") for name in names]
+        with self.assertRaises(ValueError):
+            noise.frozen_spectrum(names, columns)
+
+    def test_no_total_fails(self):
+        names, columns = table(30e-9, 10e-9)
+        with self.assertRaises(ValueError):
+            noise.frozen_spectrum(names[:1] + names[2:], columns[:1] + columns[2:])
+
+
 class BadInput(unittest.TestCase):
     def test_interval_outside_phase_one(self):
         for tr_us in (0.0, -5.0, 250.0, 300.0, float("nan")):
