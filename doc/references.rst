@@ -16,7 +16,7 @@ be shared or loaded (datasheet, pins).
 The references bench (benches/references.sp) holds a gauge 170 Ohm off at code 128, which gives a
 held sample near 0.29 V, the largest that a nulling search holds. It prints the largest
 excursion of each reference in the first 20 us after the clock's edges and its level 1 us into
-reset, against its settled level late in the hold. Before the change the bench was run on a
+reset, against its settled level late in the hold. Before the change the same deck was run on a
 worktree of commit a5d8072 (the channel with Ca, its decoupling on MIM, gain_core extracted and
 the other blocks from their schematics). After it, it was run at commit 2861d3a with gain_core
 extracted and the other blocks from their schematics, `signoff sim signoff/alpine_gauge.toml
