@@ -363,7 +363,9 @@ def block_parameters(folder):
         raise ValueError("the open-loop deck's operating point is not the circuit's (op_bad)")
     openloop = required(openloop, ["vmm_v", "a0_amp", "a0_sh"], "open-loop deck")
 
-    gain = required(dict(figures(simulate("gain", deck("gain.sp"), folder))),
+    # imported here, because repeat reads its number parser from this module
+    from repeat import run_repeated
+    gain = required(dict(figures(run_repeated("gain", deck("gain.sp"), folder)[1])),
                     ["gain", "vos_sys_uv", "amp_sign", "channel_sign"], "gain deck")
     for name in ("amp_sign", "channel_sign"):
         if gain[name] not in (-1.0, 1.0):

@@ -23,6 +23,7 @@ import cds_noise
 import ota_noise
 from channel import SimulationFailed, require_signoff, simulate
 from powered import deck, figures, power_up
+from repeat import run_repeated
 
 PHASE_ONE = 250e-6
 # the ADC decides 200 us into phase 2, as the channel benches' strobe does
@@ -83,7 +84,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     require_signoff()
     try:
-        timing = dict(figures(simulate("phases", deck("phases.sp"), folder)))
+        timing = dict(figures(run_repeated("phases", deck("phases.sp"), folder)[1]))
         power_up("stage_powerup.sp", "stage_nodeset.inc", folder)
         log = simulate("noise", deck("noise.sp"), folder)
     except SimulationFailed as error:
