@@ -29,9 +29,7 @@ s.text('Phase 2 (clk low): p2a, p2d, pr, ph. R (first t_R of phase 1): p1a, p1d,
        't_R: a ramp of one unit current into C_TIMER reaches the drop of eight units across R_REF, so t_R = 8 R_REF C_TIMER,\n'
        'an rppd-times-MIM product that follows the amplifier loop, whose time constant goes as the bias rppd times Cc.\n'
        'Advances and gaps charge a small MIM with 4 units, so they need the bias to run and fail safe without it.\n'
-       'ib takes about 0.25 uA at tt; the block draws about 1.1 uA from vdd when idle.\n'
-       'clk drives the shifter\'s nmos directly beside the input buffer: with a second buffer in that path, ngspice\'s\n'
-       'time step collapsed 3 ns into most rising clk edges (design note "Channel runs: ngspice stops at the first clock edge").',
+       'ib takes about 0.25 uA at tt; the block draws about 1.1 uA from vdd when idle.',
        -400, -330, 0.3)
 
 COL, ROW = 380, 170
@@ -98,9 +96,10 @@ def driver(g, col, name, a, y_b, y, why, row=0):
 
 # clock input
 g = Group('clock input: buffered on vddd, shifted to vdd', 0, 0)
-inv(g, 0, 'mclk', 'clk', 'clk_b', 2, 1, 'input buffer on vddd, the inverted phase for the shifter', supply='vddd')
+inv(g, 0, 'mclk', 'clk', 'clk_b', 2, 1, 'input buffer on vddd, the only load of the pin', supply='vddd')
+inv(g, 1, 'mclk2', 'clk_b', 'clk_buf', 2, 1, 'second buffer on vddd, true phase for the shifter', supply='vddd')
 pmos(g, 2, 0, 'mls_p1', 0.5, 2, 'ls_b', 'ls', 'vdd', 'long weak pmos: flips with vddd at 1.08 V against vdd at 3.3 V')
-nmos(g, 2, 1, 'mls_n1', 4, 0.45, 'ls_b', 'clk', 'vss', 'wide: pulls ls_b down from 1.08 V of drive')
+nmos(g, 2, 1, 'mls_n1', 4, 0.45, 'ls_b', 'clk_buf', 'vss', 'wide: pulls ls_b down from 1.08 V of drive')
 pmos(g, 3, 0, 'mls_p2', 0.5, 2, 'ls', 'ls_b', 'vdd', 'cross-coupled twin of mls_p1')
 nmos(g, 3, 1, 'mls_n2', 4, 0.45, 'ls', 'clk_b', 'vss', 'twin of mls_n1 on the inverted clock')
 inv(g, 4, 'mck', 'ls_b', 'ck', 2, 1, 'ck follows clk at vdd')
@@ -196,7 +195,7 @@ delay(g, 7, 'mgapp', 'pr', 'xp', GAP_SIDE, 'gap: xp falls a gap after pr')
 
 # estimated wire loads
 g = Group('estimated wire loads', 0, 5900)
-nets = ['clk', 'clk_b', 'ls', 'ls_b', 'ck', 'ck_b', 'vpb', 'ib', 'vref', 'vc', 'tail', 'cmp_a', 'cmp_o', 'cmp_n',
+nets = ['clk', 'clk_b', 'clk_buf', 'ls', 'ls_b', 'ck', 'ck_b', 'vpb', 'ib', 'vref', 'vc', 'tail', 'cmp_a', 'cmp_o', 'cmp_n',
         'set', 'q', 'qn', 'r', 's', 's_b', 'n1', 'n2', 'x1', 'x2', 'd1', 'd2', 'nr', 'nh', 'xr', 'xh', 'dr',
         'ns', 'np', 'xs', 'xp', 'ds', 'dp', 'p1a_b', 'p1d_b', 'p2a_b', 'p2d_b', 'ra_b', 'rd_b', 'ps_b', 'pr_b']
 for k, net in enumerate(nets):
