@@ -5,9 +5,13 @@
 vdd vdd 0 pwl(0 0 20u {vdd})
 vddd vddd 0 pwl(0 0 20u {vddd})
 
-* clock through 1 kOhm, phase 1 while high; the ADC decides 200 us into each phase 2
+* Clock through 1 kOhm and 0.5 pF of line, phase 1 while high; the ADC decides 200 us into each
+* phase 2. Without the line's capacitance the source's sharp corners reached the input buffer's
+* gates, and ngspice's step collapsed 3 ns into a third of the rising edges (design note "Channel
+* runs: ngspice stops at the first clock edge").
 vclk clk_src 0 pulse(0 {vddd} 250u 10n 10n {250u-10n} 500u)
 rclk clk_src clk 1k
+xw_clk clk 0 cparasitic c=500f
 vstrobe strobe 0 pulse(0 {vddd} 200u 10n 10n 10u 500u)
 
 * code 128

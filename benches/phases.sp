@@ -6,6 +6,8 @@ vdd vdd 0 pwl(0 0 20u {vdd})
 vddd vddd 0 pwl(0 0 20u {vddd})
 vclk clk_src 0 pulse(0 {vddd} 100u 10n 10n {250u-10n} 500u)
 rclk clk_src clk 1k
+* the clock line, as in the channel benches
+xw_clk clk 0 cparasitic c=500f
 
 * the bias block sinks the timer's current and gives the gain stage its levels; its op-amp
 * sinks see the diodes of the op-amps

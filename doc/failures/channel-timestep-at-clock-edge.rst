@@ -108,3 +108,29 @@ offset row reads -11.29 uV (mean plus 3 sigma).
 The gain, settling, supply and startup benches also run through clock edges, as plain decks with
 no repeat. They have not stopped at any locked corner, and if one does, its row is not measured
 and the sign-off fails.
+
+The double-sampled channel: the corner of the clock source
+----------------------------------------------------------
+
+With phase 1 split into R and S and the new phase generator, the stop came at most rising clk
+edges rather than now and then. The gain bench stopped at 250.003 us at tt on its own grid and on
+a 0.7 us grid, the channel bench's four runs at tt all stopped within 2.75 ms, and a copy of the
+gain deck run up to 300 us with the clock's first edge moved in steps of 0.07 to 0.14 us stopped
+in 8 of 12 runs, always 3 ns into the edge. The last accepted points of a stopped run (a raw file
+of every node) show nothing moving but the clock input: clk at 0.36 V, the gates and internal nodes
+of the input buffer's and the level shifter's transistors, and the Miller steps that these put on
+clk_b (5 mV above vddd) and ls_b (7 mV above vdd). Trapezoidal integration passed the gain bench
+at all three corners but stopped the channel bench at the end of R and at clk falls at ss_cold
+and ff_hot, so it was not taken. A level shifter fed from the pin beside the input buffer, as the
+first cut had it, passed 12 of 12 runs to 300 us but still stopped 2 of 6 gain runs at the second
+rising edge.
+
+What every stop had in common is the corner of the bench's clock: a 10 ns ramp from an ideal
+source through 1 kOhm into about 10 fF of gates, whose slope jumps at the start of the edge. A
+clock line of 0.5 pF from the pin to ground (cparasitic, so the ramp's corners are rounded over
+about 0.5 ns, as any line on a chip rounds them) ended the stops: 18 of 18 gain runs to 1.25 ms,
+with the edge moved between 250.0 and 256.4 us, against 4 of 12 that stopped without it; and
+12 of 12 runs of the generator with its second input buffer. The clock line is now part of
+benches/harness.inc, benches/phases.sp and the channel deck. The generator keeps its two input
+buffers. The repeats stay in the channel and offset benches and now also serve the gain, settle,
+supply, references and phases benches, which run through scripts/repeat.py and print retries.
