@@ -99,15 +99,14 @@ through its first clock edges many times over (channel at several pre-strains, o
 mismatch samples): scripts/channel.py repeats a run that ngspice stops with "timestep too small"
 with a maximum time step of 0.7 us and, if that stops too, of 0.5 us, and the bench prints how
 many repeats each run took (retries_N in the channel bench, retries in the offset bench, which
-is now the command scripts/offset.py around benches/offset.sp). Any other failure, or a third
+was then the command scripts/offset.py around benches/offset.sp and is now scripts/repeat.py). Any other failure, or a third
 stop, still fails the bench. In `signoff sim signoff/alpine_gauge.toml offset --corner tt` on the
 working tree with this change, sample 24 stopped at 250.003 us on its own grid and with 0.7 us,
 and ended with 0.5 us at -7.18 uV (retries = 2); the other 29 samples ran without a repeat. The
 offset row reads -11.29 uV (mean plus 3 sigma).
 
-The gain, settling, supply and startup benches also run through clock edges, as plain decks with
-no repeat. They have not stopped at any locked corner, and if one does, its row is not measured
-and the sign-off fails.
+The gain, settling, supply and startup benches also ran through clock edges then, as plain decks
+with no repeat, and had not stopped at any locked corner.
 
 The double-sampled channel: the corner of the clock source
 ----------------------------------------------------------
