@@ -38,14 +38,25 @@ def dac_plot(folder, out):
 
 
 def settle_plot(folder, out):
-    rows = channel.read_table(folder / "settle.txt", 3)
-    start = next(time for (time, _, clock), (_, _, before) in zip(rows[1:], rows) if before > 0.6 > clock)
-    picked = [(time, value) for time, value, _ in rows if start - 5e-6 <= time <= start + 30e-6]
+    rows = channel.read_table(folder / "settle.txt", 6)
+    rises = [time for (time, _, clock, *_), (_, _, before, *_) in zip(rows[1:], rows) if before < 0.6 <= clock]
+    if not rises:
+        raise ValueError("the settle run holds no rising clk edge")
+    start = rises[-1] - 500e-6 if rises[-1] - 500e-6 >= rows[0][0] else rises[0]
+    picked = [(time, output, amplifier) for time, output, _, amplifier, _, _ in rows
+              if start - 20e-6 <= time <= start + 520e-6]
     fig, axes = figure()
-    axes.plot([(time - start) * 1e6 for time, _ in picked], [value * 1e3 for _, value in picked])
-    axes.set_xlabel("time after clk falls (us)")
-    axes.set_ylabel("vout - vmm (mV)")
-    axes.set_title("held output, 2.5 mV at the bridge, tt, 70 C")
+    axes.plot([(time - start) * 1e6 for time, _, _ in picked], [value * 1e3 for _, value, _ in picked],
+              label="vout - vmm")
+    axes.plot([(time - start) * 1e6 for time, _, _ in picked], [value * 1e3 for _, _, value in picked],
+              label="a_out - vmm", lw=0.8)
+    for edge, name in ((0, "R"), (250, "hold")):
+        axes.axvline(edge, color="tab:gray", lw=0.6, ls=":")
+        axes.text(edge + 4, 150, name, fontsize=7)
+    axes.legend(fontsize=7, loc="center right")
+    axes.set_xlabel("time after clk rises (us)")
+    axes.set_ylabel("mV")
+    axes.set_title("one sample of 2.5 mV at the bridge, tt, 70 C")
     fig.tight_layout()
     fig.savefig(out)
 
@@ -82,8 +93,8 @@ def null_plot(folder, out):
     fig.savefig(out)
 
 
-NOISE_PARTS = [("vn_reset_uv", "frozen in reset"), ("vn_sample_uv", "phase 1, sampled"),
-               ("vn_hold_uv", "sample-and-hold")]
+NOISE_PARTS = [("vn_amplifier_uv", "amplifier, R and S"), ("vn_sh_frozen_uv", "S/H, frozen in R"),
+               ("vn_sh_hold_uv", "S/H in hold")]
 
 
 def noise_plot(run, out):
@@ -96,10 +107,11 @@ def noise_plot(run, out):
         axes.bar([position + (index - 1.5) * width for position in range(len(corners))], values, width,
                  label=label)
     axes.axhline(20, color="tab:red", lw=0.8, ls="--", label="limit")
+    axes.axhline(10, color="tab:orange", lw=0.8, ls="--", label="stretch")
     axes.set_xticks(range(len(corners)), corners)
     axes.set_ylabel("input noise per held sample (uV rms)")
     axes.set_title("noise by contribution at 70 C, .noise estimate")
-    axes.set_ylim(0, 27)
+    axes.set_ylim(0, 24)
     axes.legend(fontsize=7, loc="upper center", ncol=3)
     fig.tight_layout()
     fig.savefig(out)

@@ -73,7 +73,7 @@ def main(argv=None):
     except SimulationFailed as error:
         raise SystemExit(str(error))
     printed = figures(log)
-    if not printed:
+    if not printed and not args.post:
         raise SystemExit(f"the {stem} deck printed no figures; see {folder / (run + '.log')}")
     for name, value in printed:
         print(f"{name} = {value}")

@@ -78,6 +78,23 @@ class Main(unittest.TestCase):
         with self.assertRaises(SystemExit):
             self.run_with(["Note: measure vos_uv failed\n"])
 
+    def test_figures_of_the_post_script(self):
+        with mock.patch.object(repeat.subprocess, "run") as post:
+            post.return_value = mock.Mock(returncode=0, stdout="t_settle_us = 4.2\n", stderr="")
+            out = io.StringIO()
+            with mock.patch.object(repeat, "simulate", lambda name, text, folder: "Note: no figures\n"), \
+                    mock.patch.dict(os.environ, ENV), redirect_stdout(out):
+                repeat.main(["settle.sp", "--post", "python3 scripts/settle_time.py"])
+        self.assertEqual(out.getvalue(), "retries = 0\nt_settle_us = 4.2\n")
+        self.assertEqual(post.call_args.args[0], ["python3", "scripts/settle_time.py"])
+
+    def test_failing_post_script_fails(self):
+        with mock.patch.object(repeat.subprocess, "run") as post:
+            post.return_value = mock.Mock(returncode=1, stdout="", stderr="no data file")
+            with mock.patch.object(repeat, "simulate", lambda name, text, folder: LOG), \
+                    mock.patch.dict(os.environ, ENV), redirect_stdout(io.StringIO()), self.assertRaises(SystemExit):
+                repeat.main(["settle.sp", "--post", "python3 scripts/settle_time.py"])
+
     def test_three_stops_fail(self):
         with self.assertRaises(SystemExit):
             self.run_with([STOP, STOP, STOP])
