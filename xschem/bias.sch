@@ -309,7 +309,7 @@ N 2800 450 2800 430 {lab=vmm_3}
 C {lab_pin.sym} 2800 430 0 1 {name=l117 sig_type=std_logic lab=vmm_3}
 N 2800 510 2800 530 {lab=vss}
 C {lab_pin.sym} 2800 530 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2960 360 0 0 {name=mc_vmm[44:0] l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2960 360 0 0 {name=mc_vmm l=10u w=450u ng=45 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {45 x 0.44 pF in inversion: 20 pF, vdd - vmm near 1.8 V} 3000 310 0 0 0.2 0.2 {}
 N 2980 330 2980 350 {lab=vdd}
 C {lab_pin.sym} 2980 350 0 1 {name=l119 sig_type=std_logic lab=vdd}
@@ -379,7 +379,7 @@ N 3360 570 3360 550 {lab=vbr}
 C {lab_pin.sym} 3360 550 0 1 {name=l145 sig_type=std_logic lab=vbr}
 N 3360 630 3360 650 {lab=vss}
 C {lab_pin.sym} 3360 650 0 1 {name=l146 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3600 600 0 0 {name=mc_vbr[44:0] l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 600 0 0 {name=mc_vbr l=10u w=450u ng=45 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {45 x 0.44 pF in inversion: 20 pF, vdd - vbr near 2.6 V} 3640 550 0 0 0.2 0.2 {}
 N 3620 570 3620 590 {lab=vdd}
 C {lab_pin.sym} 3620 590 0 1 {name=l147 sig_type=std_logic lab=vdd}

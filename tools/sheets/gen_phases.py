@@ -71,13 +71,18 @@ def unit_array(name, count):
     return f'{name}[{count - 1}:0]' if count > 1 else name
 
 
+def units(count, w=UNIT_W, l=UNIT_L):
+    # Matched units are one device of count fingers: the same size of unit as separate devices,
+    # and one transistor for ngspice to evaluate rather than count.
+    return f'l={l}u w={count * w}u ng={count} m=1 model=sg13_hv_pmos spiceprefix=X'
+
+
 def delay(g, col, name, inp, out, side, why, row=0):
     # A rise of inp passes at once, a fall only after DELAY_UNITS have charged the node to the
     # inverter's threshold. The MIM ties the node to vdd, so it starts high at power-up and the
     # output starts low.
     x, y = g.at(col, row)
-    s.device('sg13g2_pr/sg13_hv_pmos.sym', unit_array(f'{name}_src', DELAY_UNITS), x, y,
-             f'l={UNIT_L}u w={UNIT_W}u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X',
+    s.device('sg13g2_pr/sg13_hv_pmos.sym', f'{name}_src', x, y, units(DELAY_UNITS),
              {'S': 'vdd', 'G': 'vpb', 'D': f'{name}_s', 'B': 'vdd'}, why=f'{DELAY_UNITS} units, 0.25 uA: {why}')
     pmos(g, col, row + 1, f'{name}_sw', 1, 0.45, f'{name}_c', inp, f'{name}_s', 'lets the units charge while inp is low')
     nmos(g, col, row + 2, f'{name}_rst', 1, 0.45, f'{name}_c', inp, 'vss', 'empties the node at once while inp is high')
@@ -107,17 +112,17 @@ inv(g, 5, 'mckb', 'ls', 'ck_b', 2, 1, 'ck_b is its complement')
 
 # current reference
 g = Group('current reference: ib from vdd through two stacked pmos diodes, cascoded unit mirrors', 0, 600)
-s.device('sg13g2_pr/sg13_hv_pmos.sym', unit_array('mref', REF_UNITS), *g.at(0, 0),
-         f'l={UNIT_L}u w={UNIT_W}u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X',
+s.device('sg13g2_pr/sg13_hv_pmos.sym', 'mref', *g.at(0, 0),
+         units(REF_UNITS),
          {'S': 'vdd', 'G': 'vpb', 'D': 'vpb', 'B': 'vdd'}, why=f'{REF_UNITS} units of {UNIT_W}/{UNIT_L} um, 62.5 nA each at tt')
-s.device('sg13g2_pr/sg13_hv_pmos.sym', unit_array('mref_c', REF_UNITS), *g.at(0, 1),
-         'l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X',
+s.device('sg13g2_pr/sg13_hv_pmos.sym', 'mref_c', *g.at(0, 1),
+         units(REF_UNITS, 1, 1),
          {'S': 'vpb', 'G': 'ib', 'D': 'ib', 'B': 'vdd'}, why='cascode diode: gives vpc (ib) for the cascodes')
-s.device('sg13g2_pr/sg13_hv_pmos.sym', unit_array('mthr', THRESHOLD_UNITS), *g.at(1, 0),
-         f'l={UNIT_L}u w={UNIT_W}u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X',
+s.device('sg13g2_pr/sg13_hv_pmos.sym', 'mthr', *g.at(1, 0),
+         units(THRESHOLD_UNITS),
          {'S': 'vdd', 'G': 'vpb', 'D': 'thr_s', 'B': 'vdd'}, why=f'{THRESHOLD_UNITS} units into R_REF: 0.5 uA')
-s.device('sg13g2_pr/sg13_hv_pmos.sym', unit_array('mthr_c', THRESHOLD_UNITS), *g.at(1, 1),
-         'l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X',
+s.device('sg13g2_pr/sg13_hv_pmos.sym', 'mthr_c', *g.at(1, 1),
+         units(THRESHOLD_UNITS, 1, 1),
          {'S': 'thr_s', 'G': 'ib', 'D': 'vref', 'B': 'vdd'}, why='cascodes: same drain voltage as the reference')
 pmos(g, 2, 0, 'mramp', UNIT_W, UNIT_L, 'ramp_s', 'vpb', 'vdd', 'one unit into C_TIMER: 62.5 nA, 1/8 of the threshold current')
 pmos(g, 2, 1, 'mramp_c', 1, 1, 'vc', 'ib', 'ramp_s', 'cascode: the ramp current does not change as vc rises')
@@ -133,15 +138,14 @@ x, y = g.at(1, 0)
 s.mim(unit_array('c_timer', C_TIMER_UNITS), x, y, C_TIMER_SIDE, C_TIMER_SIDE, top='vc', bot='vss',
       why=f'C_TIMER: {C_TIMER_UNITS} x 1.5 pF, t_R = 8 x 1.5 MOhm x 6 pF = 72 us')
 nmos(g, 1, 2, 'mreset', 1, 1, 'vc', 'ck_b', 'vss', 'empties C_TIMER through phase 2; small, little charge at release')
-s.device('sg13g2_pr/sg13_hv_pmos.sym', unit_array('mtail', TAIL_UNITS), *g.at(2, 0),
-         f'l={UNIT_L}u w={UNIT_W}u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X',
+s.device('sg13g2_pr/sg13_hv_pmos.sym', 'mtail', *g.at(2, 0),
+         units(TAIL_UNITS),
          {'S': 'vdd', 'G': 'vpb', 'D': 'tail', 'B': 'vdd'}, why=f'{TAIL_UNITS} units: 0.25 uA tail')
 pmos(g, 2, 1, 'mcmp_a', 4, 2, 'cmp_a', 'vc', 'tail', 'pmos pair: works with its inputs near vss')
 pmos(g, 3, 1, 'mcmp_b', 4, 2, 'cmp_o', 'vref', 'tail', 'twin of mcmp_a on vref')
 nmos(g, 2, 2, 'mcmp_na', 2, 4, 'cmp_a', 'cmp_a', 'vss', 'mirror load, diode side')
 nmos(g, 3, 2, 'mcmp_nb', 2, 4, 'cmp_o', 'cmp_a', 'vss', 'mirror load: cmp_o rises once vc passes vref')
-s.device('sg13g2_pr/sg13_hv_pmos.sym', 'mgain_p[1:0]', *g.at(4, 0),
-         f'l={UNIT_L}u w={UNIT_W}u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X',
+s.device('sg13g2_pr/sg13_hv_pmos.sym', 'mgain_p', *g.at(4, 0), units(2),
          {'S': 'vdd', 'G': 'vpb', 'D': 'cmp_n', 'B': 'vdd'}, why='2 units, the current of one side of the pair')
 nmos(g, 4, 2, 'mgain_n', 2, 4, 'cmp_n', 'cmp_o', 'vss', 'equals mcmp_nb: cmp_n falls where the pair balances')
 inv(g, 5, 'mset', 'cmp_n', 'set', 1, 0.5, 'set rises at t_R', row=1)
