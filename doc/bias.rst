@@ -17,9 +17,9 @@ timer. The sheet is written by tools/sheets/gen_bias.py.
 MOS decoupling
 --------------
 
-Each node drives the gates of 45 sg13_hv pmos of 10 x 10 um, the kit's widest finger and longest
-gate, whose source, drain and bulk sit on vdd. More than 1 V lies across them (vdd - vmm is 1.7
-to 2.0 V, vdd - vbr 2.6 to 3.0 V), so the channel is inverted and each device gives its oxide
+Each node drives the gate of one sg13_hv pmos of 45 fingers of 10 x 10 um, the kit's widest
+finger and longest gate, whose source, drain and bulk sit on vdd. More than 1 V lies across them
+(vdd - vmm is 1.7 to 2.0 V, vdd - vbr 2.6 to 3.0 V), so the channel is inverted and each finger gives its oxide
 capacitance, about 0.44 pF at 4.4 fF/um2. An nmos to vss would see only 0.25 V at vbr and sit
 near its threshold. The 4,500 um2 of gate replace 26,680 um2 of MIM. Note that the capacitors
 now tie vmm and vbr to vdd rather than to vss, so above the dividers' corner (about 120 kHz)

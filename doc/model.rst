@@ -138,9 +138,11 @@ bench, so the same 20 uV of noise counts for less here.
 Planted fault
 -------------
 
-tests/faults/dac_bit4_cell_missing.patch changes the DAC's sheet generator so that a bit's unit
-cells form a bus only from four cells up, and regenerates xschem/dac.sch with it. Bit 4 is then
-drawn with one unit cell under its cascode of two, and carries 32.3 nA instead of 64.7 nA at tt.
+tests/faults/dac_bit4_cell_missing.patch changes the DAC's sheet generator so that bit 4 gets one
+finger of the unit cell in place of two, and regenerates xschem/dac.sch with it. Bit 4 is then
+drawn with one unit cell under its cascode of two, and carries about half its current (32.3 nA
+instead of 64.7 nA at tt when each unit cell was its own device, before the fault took its
+present form).
 The model takes the halved bit from the DAC run, so its transfer steps back by 7 LSB wherever bit 4
 sets (code 15 to 16, 47 to 48 and so on) and jumps by 9 LSB wherever it clears. Near such a step
 two codes far apart can both lie close to the null, and null_search can end on the wrong one.

@@ -72,7 +72,9 @@ Timer
 
 ib takes its current from vdd through two stacked pmos diodes, four units of 1/4 um with a
 cascode diode of 1/1 um, and the bias block sinks 0.25 uA at tt from it (ib_ph). Every current
-of the timer is a count of these units, each cascoded like the reference:
+of the timer is a count of these units, each cascoded like the reference. The netlist draws a
+count of units as one device with that many fingers (ng), which simulates as fast as one device
+and keeps each finger's size:
 
 | branch | units | current at tt | role |
 |---|---|---|---|

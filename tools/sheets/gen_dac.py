@@ -7,6 +7,15 @@ CELL_W, CELL_L = 2, 100
 CAS_W, CAS_L = 2, 1
 N_REF = 15
 
+
+
+def cells(count):
+    # Unit cells in parallel are one device of count fingers, each finger a unit cell of
+    # CELL_W x CELL_L: the same gate area and so the same mismatch of the current, and one
+    # transistor for ngspice to evaluate rather than count.
+    return f'l={CELL_L}u w={count * CELL_W}u ng={count} m=1 model=sg13_hv_pmos spiceprefix=X'
+
+
 s = Sheet('gen_dac.py')
 for i, net in enumerate('vdd vss vddd ib d0 d1 d2 d3 d4 d5 d6 d7 outa outb'.split()):
     s.port(net, -600, i * 40)
@@ -21,8 +30,8 @@ s.text('Unit cell: sg13_hv_pmos 2u/100u at 33.6 nA (8 LSB units), about 0.23% si
 
 # reference
 s.text('reference', -120, -120)
-s.device('sg13g2_pr/sg13_hv_pmos.sym', f'mu_ref[{N_REF - 1}:0]', -100, 0,
-         f'l={CELL_L}u w={CELL_W}u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X', {'S': 'vdd', 'G': 'ib', 'D': 'nref', 'B': 'vdd'})
+s.device('sg13g2_pr/sg13_hv_pmos.sym', 'mu_ref', -100, 0, cells(N_REF),
+         {'S': 'vdd', 'G': 'ib', 'D': 'nref', 'B': 'vdd'}, why=f'{N_REF} unit cells')
 s.pmos('mk_ref', -100, 140, CAS_W, CAS_L, d='ib', g='ib', s='nref', m=N_REF)
 
 
@@ -32,9 +41,8 @@ for k in range(8):
     s.text(f'bit {k}', x - 40, -120)
     if k >= 3:
         n = 2 ** (k - 3)
-        name = f'mu_b{k}[{n - 1}:0]' if n > 1 else f'mu_b{k}'
-        s.device('sg13g2_pr/sg13_hv_pmos.sym', name, x, 0,
-                 f'l={CELL_L}u w={CELL_W}u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X', {'S': 'vdd', 'G': 'ib', 'D': f'c{k}', 'B': 'vdd'})
+        s.device('sg13g2_pr/sg13_hv_pmos.sym', f'mu_b{k}', x, 0, cells(n),
+                 {'S': 'vdd', 'G': 'ib', 'D': f'c{k}', 'B': 'vdd'}, why=f'{n} unit cell' + 's' * (n > 1))
         y, m = 140, n
     else:
         n = 2 ** (3 - k)
