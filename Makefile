@@ -94,7 +94,19 @@ test: netlists rtl layout
 	$(MAKE) mim
 	$(MAKE) middlebrook-test
 	$(MAKE) logic-test
-	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+	@# The configurations run side by side, each printing its log once it has ended: gain_core's
+	@# few runs then fit in the time that the whole channel's longest runs leave cores idle.
+	@mkdir -p build/logs; status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config -j $(JOBS) > build/logs/signoff_$$name.log 2>&1 & echo $$! > build/logs/signoff_$$name.pid; \
+	done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		wait $$(cat build/logs/signoff_$$name.pid) || status=1; \
+		echo "== signoff run $$config -j $(JOBS)"; cat build/logs/signoff_$$name.log; \
+	done; \
+	exit $$status
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

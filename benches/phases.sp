@@ -26,7 +26,10 @@ xphases vdd_phases 0 vddd clk ib_ph p1a p1a_b p1d p1d_b p2a p2a_b p2d p2d_b ra r
 xcore vdd 0 vmm vbr vbr vbr p1a p1a_b p1d p1d_b p2a p2a_b p2d p2d_b ra rd pr ps ph ph_b
 + vmm vmm vmm vmm vmm vmm gain_core
 
-.tran 20n 1.2m uic
+* A maximum step of 0.1 us gives every figure of a 20 ns step to 0.04 ns and 0.005 us at tt and
+* ss_cold in a quarter of the time, and a 0.5 us step scattered t_R (design note "Phase generator
+* bench: ideal levels on the core's capacitors stop ngspice").
+.tran 20n 1.2m 0 0.1u uic
 .save v(clk) v(p1a) v(p1d) v(p2a) v(p2d) v(ra) v(rd) v(pr) v(ps) v(ph) v(ph_b) i(vp_phases)
 
 * second period: clk rises at 600 us, R ends near 672 us, clk falls at 850 us

@@ -49,3 +49,22 @@ ff_cold_slowpass abstol of 1e-11 gave 87.11 us and vntol of 1e-7 87.36 us, again
 the 20 ns runs to 0.01 us. The comparator's output crosses the second stage's threshold over
 about a microsecond, and the coarse steps through that crossing moved the trip. With 0.6 us
 between t_R and the top of its window, that scatter would have hidden most of the margin.
+
+The bench runs on a maximum step of 0.1 us since the phase generator's unit arrays became
+multi-finger devices: the whole channel's CI run had grown past its time, and this bench runs
+in the phases, noise and planted-fault checks at each corner. On the working tree of commit
+b4cf1b7 (`signoff sim signoff/alpine_gauge.toml phases --corner tt`, and ss_cold, against the
+same decks at 20 ns) the two steps gave:
+
+| figure | tt, 20 ns | tt, 0.1 us | ss_cold, 20 ns | ss_cold, 0.1 us |
+|---|---|---|---|---|
+| gap_ns | 444.481 | 444.470 | 561.674 | 561.639 |
+| advance_ns | 244.300 | 244.281 | 306.869 | 306.864 |
+| gap_split_ns | 441.184 | 441.157 | 551.311 | 551.276 |
+| advance_split_ns | 244.629 | 244.636 | 307.795 | 307.783 |
+| tr_us | 72.673 | 72.677 | 87.384 | 87.388 |
+| s_us | 176.630 | 176.628 | 161.753 | 161.749 |
+
+A run took 71 s at tt in place of about 220 s, and none stopped (ff_hot as well: t_R 59.28 us,
+S 190.16 us). The clk line's 0.5 pF, which ended the stops at clk edges in the channel benches,
+is in this bench too.
