@@ -13,7 +13,10 @@ xbridge bp bn 0 bridge dr=100
 xchannel vdd 0 vddd bp bn clk d0 d1 d2 d3 d4 d5 d6 d7 vout vmm alpine_gauge
 xadc vout vmm strobe cmp adc_model
 
-.tran 0.1u 760u uic
+* Steps of up to 0.5 us: scripts/settle_time.py interpolates each crossing between points. At tt
+* and 0 or 70 C this gave t_settle within 0.01 us and tau within 0.04 us of 0.1 us steps read
+* point by point, in a third of the time.
+.tran 0.5u 760u uic
 .save v(vout) v(vmm) v(clk) v(xchannel.xgain.a_out) v(xchannel.ra) v(xchannel.ps)
 
 .control

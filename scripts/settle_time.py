@@ -58,6 +58,16 @@ def value_before(times, values, moment):
     return before[-1]
 
 
+def band_crossing(before, after, final, limit):
+    """The moment between two points, the first further than limit from final and the second not,
+    where the distance to final passes limit, by linear interpolation. The simulator's steps grow
+    to half a microsecond where the output moves slowly, so the points alone would place it up to
+    a step early."""
+    (t0, v0), (t1, v1) = before, after
+    over0, over1 = abs(v0 - final) - limit, abs(v1 - final) - limit
+    return t0 + (t1 - t0) * over0 / (over0 - over1)
+
+
 def settle_time(times, output, clock, ra, band=1e-3):
     """Time from the last whole hold phase's start until the output stays within band of its step,
     the step being from the output's reset level at the end of R to its held value."""
@@ -73,8 +83,8 @@ def settle_time(times, output, clock, ra, band=1e-3):
     if step == 0:
         raise SystemExit("the held output does not step from its reset level")
     limit = band * abs(step)
-    outside = [time for time, value in inside if abs(value - final) > limit]
-    settled = outside[-1] if outside else start
+    outside = [index for index, (time, value) in enumerate(inside) if abs(value - final) > limit]
+    settled = band_crossing(inside[outside[-1]], inside[outside[-1] + 1], final, limit) if outside else start
     # The last value stands in for the final one, which is only fair if the output has long stopped moving.
     if settled - start > (end - start) / 2:
         raise SystemExit("the output is still moving in the second half of the hold phase")
@@ -95,12 +105,13 @@ def split_timing(times, amplifier, clock, ra, ps):
     if step == 0:
         raise SystemExit("the amplifier output does not step in S")
     crossings = []
+    points = list(zip(times, amplifier))
     for left in (0.3, 0.03):
-        found = [time for time, value in zip(times, amplifier)
+        found = [index for index, (time, value) in enumerate(points)
                  if s_start[0] < time < fall and abs(value - final) <= left * abs(step)]
         if not found:
             raise SystemExit(f"the amplifier output never comes within {left:.0%} of its S level")
-        crossings.append(found[0])
+        crossings.append(band_crossing(points[found[0] - 1], points[found[0]], final, left * abs(step)))
     # the value at the fall stands in for the S level, which is only fair if the output has long stopped moving
     if crossings[1] - s_start[0] > (fall - s_start[0]) / 2:
         raise SystemExit("the amplifier output is still moving in the second half of S")

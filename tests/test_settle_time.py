@@ -83,6 +83,18 @@ class KnownAnswer(unittest.TestCase):
         self.assertAlmostEqual(values["tau_us"], 4, delta=0.1)
         self.assertAlmostEqual(values["tr_over_tau"], 15, delta=0.4)
 
+    def test_coarse_grid(self):
+        # On half-microsecond points the crossings fall between points: 2 us x ln(100) to 0.1%,
+        # and a 9 us time constant, each read to a small part of a step.
+        values = run(write(channel_wave(hold_tau=2e-6, dt=5e-7)))
+        self.assertAlmostEqual(values["t_settle_us"], 2 * math.log(100), delta=0.05)
+        self.assertAlmostEqual(values["tau_us"], 9, delta=0.05)
+
+    def test_band_crossing_between_points(self):
+        # distance to final falls from 3 to 1 over 1 s, so it passes 2 halfway
+        self.assertAlmostEqual(settle_time.band_crossing((0.0, 3.0), (1.0, 1.0), 0.0, 2.0), 0.5)
+        self.assertAlmostEqual(settle_time.band_crossing((2.0, -4.0), (4.0, -1.0), 0.0, 1.0), 4.0)
+
 
 class BadInput(unittest.TestCase):
     def fails(self, path):
