@@ -100,7 +100,9 @@ bias
 
 The bias is a beta multiplier with cascoded mirrors, 2 uA a branch at tt through a 37 kOhm rppd
 with a device ratio of 4, in moderate inversion. Its current goes roughly as kT/(qR), so it
-spreads from 0.79 to 1.23 of its tt value over the corners and does not depend on the mobility.
+spreads from 0.815 to 1.232 of its tt value over the corners (ib_amp 4.06, 4.98 and 6.14 uA at
+ss_cold, tt and ff_hot in the startup bench, `signoff sim signoff/alpine_gauge.toml startup` on
+the schematic at commit b7e0fc6) and does not depend on the mobility.
 The lowest current is therefore the same with slow or fast transistors, at 0 C with wcs
 resistors. A weak pull-up holds the start-up node high until vn rises, so the core starts at any
 supply ramp. The op-amp sinks take vn through 400 kOhm and 5 pF, because the core's current noise
@@ -121,11 +123,12 @@ dac
 ---
 
 The DAC steers binary-weighted currents into bn (bit at 1) or bp (bit at 0). The unit cell is a
-2/100 um pmos at 33.6 nA, worth 8 LSB, and the reference is 15 cells on ib. Bits 3 to 7 are 1 to
+2/100 um pmos at 32.4 nA at tt, worth 8 LSB, and the reference is 15 cells on ib. Bits 3 to 7 are 1 to
 16 cells in parallel, and bits 2, 1 and 0 are 2, 4 and 8 cells in series, the series and parallel
 division of the datalogger book's DAC (chapter 4). Each bit has a cascode and a pmos switch pair,
-and each input has an inverter on vddd and a level shifter to vdd. The LSB is 4.05 nA at tt, or
-20 uV at the bridge. Code 128 puts one LSB more into bn than into bp, and a higher code lowers
+and each input has an inverter on vddd and a level shifter to vdd. The LSB is 4.05 nA at tt (full scale
+1031.5 nA in the dac bench on the schematic at commit b4cf1b7), or 20 uV at the bridge. Each run
+of parallel unit cells is one multi-finger device in the netlist, with a finger per cell. Code 128 puts one LSB more into bn than into bp, and a higher code lowers
 v(bp) - v(bn). The sheets of the bias and the DAC are written by tools/sheets, because their
 arrays are long.
 
@@ -164,5 +167,6 @@ around the model, its cases and its figures.
 | range_err | out | with done: the null lies beyond code 0 or 255 |
 
 The stock OpenROAD flow routes null_search on ihp-sg13g2 (design note "Closing null_search in the
-stock OpenROAD flow"). On the routed layout the code is valid 2.9 ns after the rising clk edge at
-the slow corner, against the 1 us that the amplifier's settling allows.
+stock OpenROAD flow"). On the routed layout the code is valid 3.12 ns after the rising clk edge at
+the slow corner (setup slack 996.88 ns of 1 us in the flow bench of the CI run of a5d8072; the
+logic has not changed since), against the 1 us that the amplifier's settling allows.

@@ -21,10 +21,10 @@ for i, net in enumerate('vdd vss vddd ib d0 d1 d2 d3 d4 d5 d6 d7 outa outb'.spli
     s.port(net, -600, i * 40)
 
 s.text('dac: 8-bit binary current steering, nulling DAC of the bridge', -600, -420, 0.5)
-s.text('Unit cell: sg13_hv_pmos 2u/100u at 33.6 nA (8 LSB units), about 0.23% sigma, so the mid-scale carry has 0.10 LSB sigma.\n'
+s.text('Unit cell: sg13_hv_pmos 2u/100u at 32.4 nA at tt (8 LSB units), about 0.23% sigma, so the mid-scale carry has 0.10 LSB sigma.\n'
        'ib sinks 0.5 uA from the reference of 15 cells. Bits 3 to 7 are 1 to 16 cells in parallel; bits 2, 1, 0 are 2, 4 and 8 cells\n'
        'in series, which divide the cell current by 2, 4 and 8. The cascode of every bit shares its gate with the cells (ib).\n'
-       'A bit at 1 steers its current into outb, at 0 into outa. LSB 4.2 nA at tt, full scale 1.07 uA, Rout above 1 GOhm at 0.25 V.\n'
+       'A bit at 1 steers its current into outb, at 0 into outa. LSB 4.05 nA, full scale 1.03 uA at tt (dac bench), Rout above 1 GOhm at 0.25 V.\n'
        'Inputs are buffered on vddd and level-shifted to vdd by a cross-coupled pair that switches at vddd = 1.08 V.',
        -600, -370, 0.3)
 
