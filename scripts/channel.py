@@ -254,16 +254,19 @@ def parse_arguments(argv):
     return parser.parse_args(argv)
 
 
-def null_once(index, prestrain, folder):
+def null_once(index, prestrain, folder, pool):
+    # The DAC sweep only gives the target code that the search's end is judged against, so it
+    # runs beside the channel run rather than before it.
     transfer_file = folder / f"dac_transfer_{index}.txt"
-    simulate(f"sweep_{index}", sweep_deck(prestrain, transfer_file.name), folder)
+    sweep = pool.submit(simulate, f"sweep_{index}", sweep_deck(prestrain, transfer_file.name), folder)
+    output, retries = simulate_channel(index, prestrain, folder)
+    sweep.result()
     try:
         transfer = list(enumerate(dac_transfer.read_transfer(transfer_file)))
         target = target_code(transfer)
     except (OSError, ValueError) as error:
         raise SystemExit(f"the DAC sweep at {prestrain:g} Ohm gave no target: {error}")
 
-    output, retries = simulate_channel(index, prestrain, folder)
     try:
         result = null_result(read_table(folder / output, 13))
     except ValueError as error:
@@ -283,9 +286,11 @@ def main(argv=None):
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
 
-    # The pre-strains run side by side, one ngspice each, because each takes about 10 minutes.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(prestrains)) as pool:
-        futures = [pool.submit(null_once, index, prestrain, folder) for index, prestrain in enumerate(prestrains, 1)]
+    # The pre-strains run side by side, because a channel run takes about 20 minutes: for each, one
+    # ngspice holds the channel and another the DAC sweep.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2 * len(prestrains)) as pool:
+        futures = [pool.submit(null_once, index, prestrain, folder, pool)
+                   for index, prestrain in enumerate(prestrains, 1)]
         try:
             runs = [future.result() for future in futures]
         except SimulationFailed as error:

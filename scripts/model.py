@@ -12,6 +12,7 @@ import time
 from pathlib import Path
 
 from channel import SimulationFailed, header_lines, require_signoff, simulate
+from mim_total import joined_lines
 from powered import deck, figures, power_up
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -61,13 +62,7 @@ def spice_number(text):
 
 def subcircuit(text, name):
     """The element lines of one .subckt of a SPICE netlist, continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
+    lines = joined_lines(text)
     body = None
     for line in lines:
         words = line.lower().split()
