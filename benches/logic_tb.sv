@@ -25,6 +25,11 @@ module logic_channel #(
 
     // ideal binary bits: codes 0 and 255 null a gauge REACH_OHM low and high
     localparam real I_UNIT = REACH_OHM * 25.0e-6 / (2.5e3 * 255.0);
+    // Both stages invert, as the gain bench prints for the transistors: the amplifier's output
+    // falls as v(bp) - v(bn) rises, and the held output rises. The twin's amplifier level is
+    // turned to the held output's sign, which is the sign that the ADC decides on.
+    localparam real AMP_SIGN = -1.0;
+    localparam real SH_SIGN = -1.0;
 
     real vbridge, a_out, vout, vmm;
     real probe_vbridge, probe_a_out, probe_vout, probe_vmm;
@@ -32,7 +37,8 @@ module logic_channel #(
     alpine_gauge_model #(
         .I_BIT0(I_UNIT), .I_BIT1(2.0 * I_UNIT), .I_BIT2(4.0 * I_UNIT), .I_BIT3(8.0 * I_UNIT),
         .I_BIT4(16.0 * I_UNIT), .I_BIT5(32.0 * I_UNIT), .I_BIT6(64.0 * I_UNIT),
-        .I_BIT7(128.0 * I_UNIT), .VOS(VOS), .NOISE_RMS(NOISE_RMS), .NOISE_SEED(NOISE_SEED)
+        .I_BIT7(128.0 * I_UNIT), .VOS(VOS), .AMP_SIGN(AMP_SIGN), .SH_SIGN(SH_SIGN),
+        .NOISE_RMS(NOISE_RMS), .NOISE_SEED(NOISE_SEED)
     ) model (
         .clk(clk),
         .code(code),
@@ -54,7 +60,7 @@ module logic_channel #(
     alpine_gauge_model #(
         .I_BIT0(I_UNIT), .I_BIT1(2.0 * I_UNIT), .I_BIT2(4.0 * I_UNIT), .I_BIT3(8.0 * I_UNIT),
         .I_BIT4(16.0 * I_UNIT), .I_BIT5(32.0 * I_UNIT), .I_BIT6(64.0 * I_UNIT),
-        .I_BIT7(128.0 * I_UNIT), .VOS(VOS)
+        .I_BIT7(128.0 * I_UNIT), .VOS(VOS), .AMP_SIGN(AMP_SIGN), .SH_SIGN(SH_SIGN)
     ) twin (
         .clk(1'b1),
         .code(probe_code),
@@ -66,7 +72,7 @@ module logic_channel #(
         .vmm(probe_vmm)
     );
 
-    always @* probe_out = probe_a_out - probe_vmm;
+    always @* probe_out = SH_SIGN * (probe_a_out - probe_vmm);
 
 endmodule
 
