@@ -8,12 +8,13 @@ offset-cancelled switched-capacitor gain stage and holds each sample for the chi
 SystemVerilog (null_search), cancels the gauge's tolerance and pre-strain over +/-66 Ohm of gauge
 error. The analog part uses sg13_hv MOS, rppd resistors and MIM capacitors only.
 
-Every figure on this page comes from the CI run of commit 2d8ec5c (`.ci/run` in a clean
+Every figure on this page comes from the CI run of commit efe2986 (`.ci/run` in a clean
 clone), unless its sentence names another run. In that run gain_core is drawn and simulated from
-its extraction (capacitance only), and bias, ota, dac and phases are simulated from their
+its extraction (capacitance only), and bias, ota, ota_sh, dac and phases are simulated from their
 schematic netlists. The model's figures come from a real-number SystemVerilog model whose
 parameters are simulated at each corner in the same run. The noise figure is an estimate from
-.noise in the two phases, since ngspice has no periodic noise analysis.
+.noise in the phase-1 state, weighted for the two samples of each period, since ngspice has no
+periodic noise analysis (design note "Output correlated double sampling").
 
 Pins and supplies
 -----------------
@@ -27,7 +28,7 @@ Pins and supplies
      - function
    * - vdd
      - supply
-     - analog supply, 2.8 to 3.3 V, about 0.2 mA
+     - analog supply, 2.8 to 3.3 V, 107 uA at tt
    * - vss
      - supply
      - ground of the channel and of the bridge
@@ -48,7 +49,10 @@ Pins and supplies
      - held output, vmm + 70 (v(bp) - v(bn)), valid while clk is low; drives the ADC's 5 pF
    * - vmm
      - analog out
-     - reference of vout, 0.4 vdd, for the ADC's comparator
+     - reference of vout, 0.4 vdd, for the ADC's comparator. vmm and the inner level vbr belong
+       to one channel: the stage kicks both by up to about 100 mV at the start of reset, so
+       neither may be shared with another channel or loaded (design note "vbr and vmm after a
+       held sample")
 
 null_search runs on vddd beside the channel and its pins are those of the logic.
 
@@ -108,25 +112,37 @@ Operating conditions
 Timing
 ------
 
-clk runs at 2 kHz. While it is high (phase 1) the amplifier amplifies the bridge difference and
-the sample-and-hold tracks the amplifier. While it is low (phase 2) the amplifier resets and
-stores its op-amp's offset, and the sample-and-hold turns its capacitor onto vout. vout is
-therefore valid through phase 2, and the ADC should take it after the held output has settled.
-The phase generator makes two advanced phases, whose switches open first, and two delayed ones.
+clk runs at 2 kHz. Phase 1 (clk high) is split in two. In R, the first t_R after clk rises, the
+amplifier has just left reset and rests at its reset level plus all that froze on its inputs
+when its reset switch opened; the sample-and-hold resets and takes that level. In S, the rest of
+phase 1, the bottom plates of C1 and C1' move from vbr to the bridge and the amplifier's output
+moves by 70 (v(bp) - v(bn)); the sample-and-hold follows the difference from the R level. In
+phase 2 (clk low) the sample-and-hold holds S minus R on vout and the amplifier resets and stores
+its op-amp's offset. vout is valid through phase 2, and the ADC should take it after the held
+output has settled. t_R comes from a bias current into MIM against a drop across rppd, so it
+follows the amplifier's time constant over the corners.
 
 ::
 
-   clk   ___/""""""""""""""""""""""""""""""""""""""\______________________________________/""""""
-             phase 1: amplify, S/H tracks            phase 2: reset, vout held
-   p1a   __________/"""""""""""""""""""""""""""""""""\___________________________________________
-   p1d   __________/"""""""""""""""""""""""""""""""""""\_________________________________________
-   p2a   """""\__________________________________________/""""""""""""""""""""""""""""""""""\____
-   p2d   """""""\________________________________________/""""""""""""""""""""""""""""""""""""\__
-   ADC                                                                            ^ decides
+   clk  __/""""""""""""""""""""""""""""""""""""""""""""""\_______________________________________/""
+          |<-- R -->|<--------------- S -------------->|<-- phase 2: amplifier resets, vout held ->|
+   p2a  ""\_______________________________________________/"""""""""""""""""""""""""""""""""""""\__
+   p2d  """\______________________________________________/""""""""""""""""""""""""""""""""""""""\_
+   p1a  ______/"""""""""""""""""""""""""""""""""""""""""\_________________________________________
+   p1d  ______/""""""""""""""""""""""""""""""""""""""""""\________________________________________
+   ph   "\_____________/""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""""\___
+   ra   ____/"""""""\_________________________________________________________________________/""
+   rd   ____/""""""""\________________________________________________________________________/""
+   pr   """"""""""""""\_________________________________/"""""""""""""""""""""""""""""""""""""""""""
+   ps   _______________/""""""""""""""""""""""""""""""\___________________________________________
+   ADC                                                                                ^ decides
 
-The diagram gives the order of the edges, not their spacing. p1a falls before p1d, and p2a
-before p2d, so the switches on the op-amp inputs open before the others. p1d and p2d never
-overlap.
+The diagram gives the order of the edges, not their spacing. At each edge the advanced phase
+(p1a, p2a, ra) falls before the delayed one (p1d, p2d, rd, pr), so the switches on the op-amp
+inputs open before the others, and the two phases of each pair (p1d and p2d, rd and ph, pr and
+ps) never overlap. ph covers S and phase 2 without a break, and pr covers phase 2 and R.
+
+t_R is 72.7 us at tt, 87.4 us at ss_cold and 59.3 us at ff_hot (phases bench).
 
 .. list-table::
    :header-rows: 1
@@ -137,17 +153,34 @@ overlap.
      - worst
      - unit
    * - non-overlap of p1d and p2d (row phase_gap, at least 200 ns)
-     - 370.5
-     - 304.5 at ff_hot
+     - 444.5
+     - 355.8 at ff_hot
      - ns
    * - p1a and p2a down before p1d and p2d leave 90% (row phase_advance, at least 100 ns)
-     - 246.6
-     - 202.4 at ff_hot
+     - 244.3
+     - 198.0 at ff_hot
      - ns
-   * - vout within 0.1% of a 175 mV step after clk falls (row settling, at most 20 us)
-     - 7.8 to 8.1
-     - 9.8 at ss_cold, 70 C
+   * - non-overlap of rd and ph, and of pr and ps (own row phase_gap_split, at least 200 ns)
+     - 441.2
+     - 355.4 at ff_hot
+     - ns
+   * - ra down before rd and pr, and p1a before ps (own row phase_advance_split, at least 100 ns)
+     - 244.6
+     - 197.7 at ff_hot
+     - ns
+   * - length of S (own row phase_s, at least 160 us)
+     - 176.6
+     - 161.7 at ss_cold
      - us
+   * - t_R over the amplifier's phase-1 time constant (own row reset_length, at least 7)
+     - 8.63 to 9.40
+     - 8.53 at ss_cold, 70 C
+     - 
+   * - vout within 0.1% of a 175 mV step after clk falls (row settling, at most 20 us)
+     - 4.24 to 4.35
+     - 5.31 at ss_cold, 70 C
+     - us
+
 
 The benches let the ADC decide 200 us into phase 2, and null_search takes that decision on the
 next rising edge of clk.
@@ -168,7 +201,7 @@ gauge lies outside the nulling range (or is open or shorted). A search takes 28 
 from the edge that starts it.
 
 On transistors at tt the channel nulls a gauge 47.3 Ohm high and ends on code 186, the target
-that the bench's own DAC sweep finds, with the null at 185.70 (curve below). Without noise the
+that the bench's own DAC sweep finds, with the null at 185.71 (curve below). Without noise the
 walk dithers between the two codes around the null, and the rounded average is the upper one, so
 a null ends on the code just above it, never more than one code from the target. The logic bench
 runs null_search around the model with the specification's worst figures (a DAC reach of exactly
@@ -182,9 +215,10 @@ model/alpine_gauge_model.sv is a real-number SystemVerilog model of the channel 
 simulation, with model/adc_sign.sv for the ADC's sign decision. It takes the gauge's tolerance and
 strain as real inputs and the code as bits, and gives v(bp) - v(bn), the amplifier's output, vout
 and vmm as reals. Its parameters are the DAC's per-bit currents, C1, C2 and the capacitance on the
-op-amp inputs, both op-amps' DC gain, the residual offset, vmm and the noise of a held sample. The
-model bench measures all of them at each corner, and the model's gain then agrees with the
-transistors' to within 0.1% (row model_gain). The design note "Real-number model" gives its
+amplifier's inputs, Csh and Cf of the sample-and-hold, both op-amps' DC gain, the sign of each
+stage, the residual offset, vmm and the noise of a held sample. The model bench measures all of
+them at each corner (the signs from the gain bench), and the model's gain then agrees with the
+transistors' to within 0.19% (row model_gain). The design note "Real-number model" gives its
 equations and the parameters at each corner.
 
 Figures
@@ -202,7 +236,7 @@ Supply current
 --------------
 
 The supply bench builds a second copy of the channel from its blocks, with a 0 V probe into each,
-and averages over two sample periods at tt.
+and averages over two sample periods at tt. The plan's target was 150 uA, its aim 100 uA.
 
 .. list-table::
    :header-rows: 1
@@ -210,45 +244,60 @@ and averages over two sample periods at tt.
 
    * - block
      - current (uA)
-   * - op-amp of the amplifier
-     - 90.03
-   * - op-amp of the sample-and-hold
-     - 90.03
+   * - op-amp of the amplifier (ota)
+     - 64.88
+   * - op-amp of the sample-and-hold (ota_sh)
+     - 19.96
    * - bias, with the vmm and vbr dividers
      - 19.74
    * - DAC
      - 1.52
    * - phase generator
-     - 0.37
+     - 1.16
    * - gain_core (switch leakage)
      - under 0.001
    * - sum of the blocks
-     - 201.68
+     - 107.26
    * - the channel as one instance (row supply_current)
-     - 201.68
+     - 107.26
 
 Area and MIM
 ------------
 
-gain_core is drawn (layout/gain_core.py) in 420.4 x 563.1 um (0.237 mm2), with DRC free of
-violations under the kit's deck with its recommended rules and an LVS match of 175 devices. The
-other blocks are not drawn yet.
+gain_core is drawn (layout/gain_core.py) in 256.9 x 455.3 um (0.117 mm2), with DRC free of
+violations under the kit's deck with its recommended rules, an LVS match of 192 devices and 26
+ports, and 3,448 fF of wiring in its extraction (capacitance only). The other blocks are not drawn
+yet.
 
 The kit's recommended rule MIM.gR flags more than 174,800 um2 of MIM in a layout, as a limit per
-chip. gain_core holds 162,138 um2, its units plus the narrow dummy strips around them. The
-channel as netlisted holds about 304,100 um2 with those strips: 2 x 53,270 um2 in the two
-op-amps' Cc, 30,110 um2 in the bias (26,680 um2 of it the decoupling of vmm and vbr) and
-5,330 um2 in the phase generator's delays. That is over the rule.
+chip. `make mim` adds the channel's MIM from the netlists, gain_core's from its layout script:
 
-Before the op-amps and the bias are drawn, Cc and the decoupling leave MIM. The amplifier's
-80 pF Cc and the 2 x 20 pF on vmm and vbr become sg13_hv MOS capacitors held in inversion, whose
-7.4 nm gate oxide gives about 4.6 fF/um2, three times the density of MIM. The sample-and-hold's
-op-amp takes its own Cc near 10 pF, since its noise reaches the input divided by 70, and the
-phase generator's delay capacitors become MOS too. The channel would then hold about
-172,200 um2 of MIM (gain_core, 6,700 um2 for 10 pF and 3,400 um2 of the bias's filter and
-start-up), under the rule by 1.5%. Note that a chip with a second channel exceeds the rule with
-two copies of gain_core alone, so C1's 105 pF, which the noise row sets, must then move off MIM
-or the rule must be waived for the chip.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - block
+     - MIM (um2)
+   * - gain_core, as drawn: C1, C1', C2, C2', Csh, Cf and their twins, with dummy strips
+     - 59,493
+   * - ota: Cc of 28 pF
+     - 18,660
+   * - ota_sh: Cc of 10 pF
+     - 6,659
+   * - phases: the timer's 6 pF and the delays
+     - 4,361
+   * - bias: filter and start-up
+     - 3,429
+   * - dac
+     - 0
+   * - the channel
+     - 92,602, 53% of MIM.gR
+
+make test fails above 120,000 um2. Both Cc stay on MIM, because an sg13_hv MOS capacitor between
+an op-amp's first-stage output and its output has only 0.4 to 0.85 V across it, too little to
+invert it. vmm and vbr are decoupled by pmos to vdd (45 fingers of 10 x 10 um each), which have
+1.7 to 3.0 V across them. The 18 gauges of the logger share one channel through a multiplexer,
+so one channel's MIM is the readout's share of the chip.
 
 Curves
 ------
@@ -265,14 +314,16 @@ fine walk of one code a sample, and the code then goes to the average of its las
 
 .. image:: img/settle.png
 
-vout after clk falls into phase 2, with 2.5 mV at the bridge (about 175 mV held), tt, 70 C.
+One sample period with 2.5 mV at the bridge (about 175 mV held), tt, 70 C: a_out rests at its
+reset level in R, moves by the signal in S, and returns to reset in phase 2, while vout follows
+the difference from the R level through S and holds it in phase 2.
 
 .. image:: img/noise.png
 
-Noise per held sample referred to the input at 70 C, by contribution: the charge frozen on the
-amplifier's inputs at the end of reset (kT/C of C1 and C1' and the op-amp's noise), the noise
-of phase 1 that the sample-and-hold takes, and the sample-and-hold's own, which reaches the
-input divided by 70. The total is their root sum of squares.
+Noise per held sample referred to the input at 70 C, by contribution: the amplifier's noise in
+phase 1 through the two samples R and S (what froze in reset cancels), the sample-and-hold's own
+noise frozen at the end of R and in hold, both divided by 70. The total is their root sum of
+squares: 6.41, 6.55 and 6.80 uV at ss_cold, tt and ff_hot.
 
 .. image:: img/gain_core.png
 

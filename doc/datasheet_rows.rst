@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet_tables.py from the CI run of commit 2d8ec5c; do not edit by hand.
+.. Written by scripts/datasheet_tables.py from the CI run of commit efe2986; do not edit by hand.
 
 .. list-table::
    :header-rows: 1
@@ -14,40 +14,40 @@
      - status
    * - gain
      - 67.9 to 72.1
-     - 69.75
-     - 69.75
-     - 69.8
+     - 69.59
+     - 69.59
+     - 69.73
      - V/V
-     - ff_hot
+     - tt
      - transistors, core extracted
      - met
    * - offset
      - within +/-300
-     - -11.29
-     - -7.818
-     - -4.348
+     - -16.58
+     - -10.91
+     - -5.233
      - uV
      - tt, 30 mismatch samples, mean +/- 3 sigma
      - transistors, core extracted
      - met
    * - noise
      - at most 20
-     - 16.93
-     - 17.41
-     - 17.96
+     - 6.407
+     - 6.547
+     - 6.801
      - uV rms
      - ff_hot temp=70
      - transistors, core extracted (.noise estimate)
      - met
    * - noise_stretch
      - at most 10
-     - 16.93
-     - 17.41
-     - 17.96
+     - 6.407
+     - 6.547
+     - 6.801
      - uV rms
      - ff_hot temp=70
      - transistors, core extracted (.noise estimate)
-     - missed (stretch row, gates nothing)
+     - met (stretch row, gates nothing)
    * - dnl
      - at most 0.75
      - 0.09145
@@ -59,7 +59,7 @@
      - met
    * - dac_range
      - at least 66
-     - 83.9
+     - 83.89
      - 103.2
      - 127.3
      - Ohm
@@ -68,27 +68,27 @@
      - met
    * - settling
      - at most 20
-     - 6.319
-     - 7.832 to 8.124
-     - 9.83
+     - 3.338
+     - 4.241 to 4.349
+     - 5.305
      - us
      - ss_cold temp=70
      - transistors, core extracted
      - met
    * - supply_current
      - at most 400
-     - 201.7
-     - 201.7
-     - 201.7
+     - 107.3
+     - 107.3
+     - 107.3
      - uA
      - tt
      - transistors, core extracted
      - met
    * - model_gain
      - at most 1
-     - 0.02874
-     - 0.08215
-     - 0.08215
+     - 0.1561
+     - 0.1872
+     - 0.1872
      - %
      - tt
      - model with the corner's block figures
@@ -113,18 +113,18 @@
      - met
    * - stability
      - at least 45
-     - 79.15
-     - 79.15
-     - 79.2
+     - 72.4
+     - 73.28
+     - 73.85
      - deg
-     - tt
+     - ff_hot
      - transistors, core extracted
      - met
    * - startup
      - at most 50
-     - 15.91
-     - 20.67
-     - 25.59
+     - 15.93
+     - 20.71
+     - 25.53
      - us
      - ss_cold
      - transistors (bias)
@@ -185,16 +185,16 @@
      - met
    * - dnl_mismatch (own)
      - at most 0.75
-     - -0.03153
-     - 0.1513
-     - 0.3342
+     - 0.01167
+     - 0.1533
+     - 0.2949
      - LSB
      - tt, 30 mismatch samples, mean +/- 3 sigma
      - transistors (bias and DAC)
      - met
    * - dac_reach_margin (own)
      - at least 78
-     - 83.9
+     - 83.89
      - 103.2
      - 127.3
      - Ohm
@@ -203,29 +203,65 @@
      - met
    * - phase_gap (own)
      - at least 200
-     - 304.5
-     - 370.5
-     - 443.8
+     - 355.8
+     - 444.5
+     - 561.6
      - ns
      - ff_hot
      - transistors (phase generator)
      - met
    * - phase_advance (own)
      - at least 100
-     - 202.4
-     - 246.6
-     - 295.7
+     - 198
+     - 244.3
+     - 306.9
      - ns
      - ff_hot
      - transistors (phase generator)
      - met
+   * - phase_gap_split (own)
+     - at least 200
+     - 355.4
+     - 441.2
+     - 551.3
+     - ns
+     - ff_hot
+     - transistors (phase generator)
+     - met
+   * - phase_advance_split (own)
+     - at least 100
+     - 197.7
+     - 244.6
+     - 307.8
+     - ns
+     - ff_hot
+     - transistors (phase generator)
+     - met
+   * - phase_s (own)
+     - at least 160
+     - 161.7
+     - 176.6
+     - 190.2
+     - us
+     - ss_cold
+     - transistors (phase generator)
+     - met
    * - offset_systematic (own)
      - within +/-13
-     - 0.953
-     - 1.14
-     - 2.013
+     - -3.428
+     - -0.6473
+     - 2.437
      - uV
-     - ff_hot
+     - ss_cold
+     - transistors, core extracted
+     - met
+   * - reset_length (own)
+     - at least 7
+     - 8.527
+     - 8.635 to 9.4
+     - 9.563
+     - time constants
+     - ss_cold temp=70
      - transistors, core extracted
      - met
    * - main_one_code (own)
@@ -238,7 +274,7 @@
      - transistors and logic, core extracted
      - met
    * - model_null (own)
-     - at most 2
+     - at most 1
      - 1
      - 1
      - 1

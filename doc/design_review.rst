@@ -293,3 +293,116 @@ from the CI run of commit 2d8ec5c.
      - Kept, since both lie far inside the model row's 1%. The model bench compares the gain at
        the gain bench's own step, where the linear bridge cancels.
      - Row model_gain: met, 0.029 to 0.082% over the corners.
+
+Findings of the reading of the signed-off channel, and of the review of output double sampling
+----------------------------------------------------------------------------------------------
+
+The channel that met the specification (CI run of commit a5d8072) was read through its netlists,
+its extracted gain_core, its bench decks and logs at the three corners, and the gain bench's
+waveforms with more nodes saved (T1 to T5). The plan for output correlated double sampling was
+then worked through by hand and with two small decks (P1 to P6). Each status is from the CI run
+of commit efe2986, with gain_core extracted and the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - T1
+     - Cc and the decoupling as MOS capacitors held in inversion, the datasheet's way under
+       MIM.gR, cannot work for Cc: the op-amp's out - x1 is 0.41 to 0.85 V over the corners,
+       below an sg13_hv threshold, so 28 pF drawn gives 0.3 to 14 pF and the reset loop loses
+       about 20 degrees. An nmos on vbr (0.23 to 0.28 V) is not inverted either.
+     - serious
+     - Both Cc stay on MIM (28 pF in ota, 10 pF in ota_sh). Only the decoupling of vmm and vbr,
+       with 1.7 to 3.0 V across it, became pmos to vdd (45 fingers of 10 x 10 um each). The MIM
+       total comes down through the double sampling instead (P rows).
+     - Row stability at every corner: met, 72.4 to 73.9 deg over the corners, the least of six loops. `make mim` in make test: 92,602 um2 against
+       120,000; the decoupling bench's C-V in the design note "Bias".
+   * - T2
+     - vmm and vbr are soft: a held sample of 0.35 V kicks them by about 150 mV at reset. Within
+       one channel harmless; shared with another channel or with the ADC's reference it is
+       crosstalk.
+     - moderate
+     - The datasheet says that vmm and vbr belong to one channel and must not be shared or
+       loaded. With Ca gone the kick is smaller, and the design note "vbr and vmm after a held
+       sample" shows it before and after.
+     - The references bench, run outside CI (no row): at ss_cold vbr's kick went from 151.8 to
+       105.3 mV and vmm's from 127.6 to 75.4 mV after a 0.29 V sample (the note names the runs).
+       Open in part: the kick is still about 100 mV.
+   * - T3
+     - The loop bench's a0_amplify was read at 1 Hz, where its 1 GH DC path resonates with C1
+       near 0.5 Hz, so it understated the loop gain by about 26 dB. No row read it.
+     - moderate
+     - The loop bench's DC path is 1e15 H, which puts the resonance far below 1 Hz; it covers six
+       loops (reset, hold, R and S of the amplifier and the sample-and-hold) with the operating
+       point check kept.
+     - Row stability (least margin of the six loops) and the Middlebrook known-answer deck in
+       make test: met; a0_amplify now reads 46.6 to 50.8 dB, the loop gain at 1 Hz, with the resonance near 1 mHz.
+   * - T4
+     - Figures in the documents that disagreed with the netlists or the run: the bias spread, the
+       DAC unit (33.6 against 32.3 nA), the flow's delay (2.9 against 3.125 ns), the ota sheet's
+       reset load, model_null's bound of 2 codes where its text says 1, and logs in tests/cases
+       with no note of what made them.
+     - moderate
+     - The design notes take each figure from a named run (bias 0.815 to 1.232 of tt from the
+       startup bench, DAC unit 32.4 nA from the dac bench's full scale, 3.12 ns from the flow's
+       setup slack); model_null's bound is 1 code; tests/cases/README.rst says what made each
+       file there.
+     - The datasheet and README from the CI run: done.
+   * - T5
+     - The planted fault null_search_sum_narrow said that the sum wraps once the window's codes
+       average more than 127; an 11-bit sum of the first 15 codes wraps near 136.5.
+     - minor
+     - The patch's comment now says what the slip does.
+     - The fault entry: caught by row logic_bench (7 failed cases with it).
+   * - P1
+     - As T1, for the plan: it had the amplifier's Cc of 28 pF as a MOS capacitor.
+     - serious
+     - Cc on MIM in both op-amps: 18,660 um2 in ota and 6,659 um2 in ota_sh.
+     - As T1.
+   * - P2
+     - The plan's noise table left out the op-amp's 1/f noise, 3.8 of 4.5 uV in the phase-1
+       level at ff_hot; two samples about 200 us apart remove flicker only below a few kHz, so the
+       total would have come to about 8.7 uV against a 6 uV target.
+     - serious
+     - The noise bench weights the phase-1 output spectrum by 4 sin^2(pi f T) with T from the
+       phase generator at the corner, and adds the sample-and-hold's frozen part. The target is
+       7 uV at ff_hot and 70 C; ota's mirror and input pair grew in area and length for the 1/f
+       part.
+     - Rows noise and noise_stretch at 70 C at every corner: met, 6.41 to 6.80 uV (6.80 at ff_hot), under the stretch row's 10 uV. Table by contribution in
+       the design note "Output correlated double sampling".
+   * - P3
+     - R could not settle in the plan's 30 us: 4.7 time constants at beta GBW of 25 kHz, and
+       sw3's unmatched charge, without Ca, would leave about 10 uV at the input.
+     - moderate
+     - t_R from the timer (8 R_REF C_TIMER, about 72 us at tt) and beta GBW of 15 kHz or more, so
+       t_R is 7 time constants or more; S keeps 160 us or more.
+     - Rows reset_length (at 0 and 70 C), phase_s and offset_systematic at every corner:
+       met, t_R over tau 8.53 to 9.56, S 161.7 to 190.2 us, systematic offset -3.43 to +2.44 uV.
+   * - P4
+     - The charge-transfer sample-and-hold inverts (-Csh/Cf): without a swap of bp and bn the
+       search ends at code 0 with range_err. A sample-and-hold that shorts Cf in R would also
+       leave its op-amp's offset on vout at unity.
+     - serious
+     - C1 takes bp in S and C1' bn; the gain bench prints the signs of the amplifier and of the
+       channel, and the model takes the sample-and-hold's sign and Csh/Cf from block runs. Cf's
+       far plate sits on vmm in R and on s_out in S, so the op-amp's offset cancels.
+     - Rows main_tt, main, main_one_code, model_gain and offset: met, every null within one code at every corner, model_gain 0.16 to 0.19%, offset -16.6 to -5.2 uV.
+   * - P5
+     - The plan's supply did not follow from its numbers: beta GBW of 25 kHz with 28 pF needs
+       about 180 uA in the channel, over the 150 uA target.
+     - moderate
+     - beta GBW of 15 kHz (65 uA in ota) and ota_sh sized for its own load (20 uA).
+     - Row supply_current and the datasheet's supply by block: met, 107.3 uA at tt (64.9 in ota, 20.0 in ota_sh).
+   * - P6
+     - MIM.gR is per chip, and the specification's later work has 18 gauges.
+     - moderate
+     - The 18 gauges share one channel through a multiplexer, so one channel's MIM is the
+       readout's share of the chip.
+     - The assembly's DRC with the recommended rules, in the next step of the work (the other
+       blocks drawn and the channel assembled): open.

@@ -84,35 +84,39 @@ bench"). It then runs two Icarus testbenches with the parameters as -P overrides
 | row | figure | limit |
 |---|---|---|
 | model_gain | model.gain_err_pct | 1% |
-| model_null (own) | model.null_err_codes | 2 codes |
+| model_null (own) | model.null_err_codes | 1 code |
 | model_reach_with_offset (own) | model.range_errors | 0 |
 
 Results
 -------
 
-These figures come from the CI run of commit 2d8ec5c, in which the model bench ran at the three
-corners. gain_core is the extracted layout (capacitance only), and bias, ota, dac and phases are
-their schematics. The run time is the bench's own wall time, beside the other benches of the run.
+These figures come from the CI run of commit efe2986, in which the model bench ran at the three
+corners. gain_core is the extracted layout (capacitance only), and bias, ota, ota_sh, dac and
+phases are their schematics. The run time is the bench's own wall time, beside the other benches
+of the run.
 
 | corner | gain (transistors) | gain_model | gain_err_pct | null_err_codes | range_errors | reach_ohm (model) | run time |
 |---|---|---|---|---|---|---|---|
-| tt | 69.754 | 69.811 | 0.082 | 1 | 0 | 103.1 | 74 s |
-| ss_cold | 69.802 | 69.822 | 0.029 | 1 | 0 | 83.85 | 76 s |
-| ff_hot | 69.748 | 69.798 | 0.072 | 1 | 0 | 127.2 | 64 s |
+| tt | 69.587 | 69.717 | 0.187 | 1 | 0 | 103.1 | 179 s |
+| ss_cold | 69.620 | 69.747 | 0.182 | 1 | 0 | 83.83 | 195 s |
+| ff_hot | 69.734 | 69.625 | 0.156 | 1 | 0 | 127.2 | 172 s |
 
-| corner | C1 | C2 | C_INN | C_SH | A0 | LSB current | VOS |
-|---|---|---|---|---|---|---|---|
-| tt | 104.73 pF | 1.4978 pF | 1.232 pF | 3.990 pF | 46463 | 4.081 nA | 1.14 uV |
-| ss_cold | 115.13 pF | 1.6465 pF | 1.232 pF | 4.388 pF | 47873 | 3.302 nA | 0.95 uV |
-| ff_hot | 94.32 pF | 1.3492 pF | 1.232 pF | 3.593 pF | 44536 | 5.062 nA | 2.01 uV |
+| corner | C1 | C2 | C_INN | C_SH | C_F | A0_AMP | A0_SH | LSB current | VOS |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 35.083 pF | 0.5027 pF | 0.679 pF | 3.008 pF | 3.009 pF | 98775 | 116463 | 4.080 nA | -0.65 uV |
+| ss_cold | 38.556 pF | 0.5523 pF | 0.679 pF | 3.306 pF | 3.306 pF | 117932 | 136311 | 3.301 nA | -3.43 uV |
+| ff_hot | 31.609 pF | 0.4531 pF | 0.679 pF | 2.710 pF | 2.711 pF | 42895 | 85167 | 5.062 nA | 2.44 uV |
 
-The two op-amps are one design on equal bias currents, so A0_AMP and A0_SH agree to five digits.
-Every search ended on its target or one code from it. Without noise the fine walk dithers between
-the two codes around the null and its rounded average is the upper one. The two offset cases ended
-within one code and without range_err at every corner.
-The model's reach at ss_cold, 83.85 Ohm, agrees with the dac bench's 83.9 Ohm there.
+AMP_SIGN and SH_SIGN are -1 at every corner, as the gain bench prints them. Every search ended on
+its target or one code from it. Without noise the fine walk dithers between the two codes around
+the null and its rounded average is the upper one. The two offset cases ended within one code and
+without range_err at every corner. The model's reach at ss_cold, 83.83 Ohm, agrees with the dac
+bench's 83.89 Ohm there.
 
-On the schematic of gain_core (`signoff sim ... model --corner tt --schematic` at 082e5b3) the
+Before the double sampling (CI run of commit 2d8ec5c, C1 of 104.7 pF at tt and one op-amp design
+for both stages) gain_err_pct was 0.029 to 0.082%.
+
+Before the double sampling, on the schematic of gain_core (`signoff sim ... model --corner tt --schematic` at 082e5b3), the
 core has no wiring capacitance, so C_INN and C_SH_INN are 0. The transistor gain there is 69.875,
 the model's 69.892 and gain_err_pct 0.024%, with null_err_codes 1 and range_errors 0.
 
