@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sch import Sheet
+from sch import Sheet, fingers
 
 # decoupling of vmm and vbr: one pmos each of fingers at the kit's widest finger and longest gate
 DECOUPLING_UNITS, DECOUPLING_W, DECOUPLING_L = 45, 10, 10
@@ -73,13 +73,13 @@ chain = ['vdd', 'vmm_1', 'vmm_2', 'vmm', 'vmm_3', 'vss']
 for i in range(5):
     s.rppd(f'r_vmm{i}', x4, y0 + 120 * i, 1, 212.5, p=chain[i], n=chain[i + 1])
 s.device('sg13g2_pr/sg13_hv_pmos.sym', 'mc_vmm', x4 + 160, y0 + 360,
-         f'l={DECOUPLING_L}u w={DECOUPLING_UNITS * DECOUPLING_W}u ng={DECOUPLING_UNITS} m=1 model=sg13_hv_pmos spiceprefix=X',
+         fingers(DECOUPLING_UNITS, DECOUPLING_W, DECOUPLING_L),
          {'S': 'vdd', 'G': 'vmm', 'D': 'vdd', 'B': 'vdd'}, why=f'{DECOUPLING_UNITS} x 0.44 pF in inversion: 20 pF, vdd - vmm near 1.8 V')
 chain = ['vdd'] + [f'vbr_{i}' for i in range(1, 11)] + ['vbr', 'vss']
 for i in range(12):
     s.rppd(f'r_vbr{i}', x4 + 400 + 160 * (i // 6), y0 + 120 * (i % 6), 1, 270.5, p=chain[i], n=chain[i + 1])
 s.device('sg13g2_pr/sg13_hv_pmos.sym', 'mc_vbr', x4 + 800, y0 + 600,
-         f'l={DECOUPLING_L}u w={DECOUPLING_UNITS * DECOUPLING_W}u ng={DECOUPLING_UNITS} m=1 model=sg13_hv_pmos spiceprefix=X',
+         fingers(DECOUPLING_UNITS, DECOUPLING_W, DECOUPLING_L),
          {'S': 'vdd', 'G': 'vbr', 'D': 'vdd', 'B': 'vdd'}, why=f'{DECOUPLING_UNITS} x 0.44 pF in inversion: 20 pF, vdd - vbr near 2.6 V')
 
 # estimated wire loads

@@ -1,19 +1,16 @@
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sch import Sheet
+from sch import Sheet, fingers
 
 CELL_W, CELL_L = 2, 100
 CAS_W, CAS_L = 2, 1
 N_REF = 15
 
 
-
 def cells(count):
-    # Unit cells in parallel are one device of count fingers, each finger a unit cell of
-    # CELL_W x CELL_L: the same gate area and so the same mismatch of the current, and one
-    # transistor for ngspice to evaluate rather than count.
-    return f'l={CELL_L}u w={count * CELL_W}u ng={count} m=1 model=sg13_hv_pmos spiceprefix=X'
+    # unit cells in parallel: one device with a finger per cell
+    return fingers(count, CELL_W, CELL_L)
 
 
 s = Sheet('gen_dac.py')

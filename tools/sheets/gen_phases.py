@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sch import Sheet
+from sch import Sheet, fingers
 
 # timer: t_R = R_REF x C_TIMER x (ratio of reference to ramp current)
 UNIT_W, UNIT_L = 1, 4
@@ -72,9 +72,8 @@ def unit_array(name, count):
 
 
 def units(count, w=UNIT_W, l=UNIT_L):
-    # Matched units are one device of count fingers: the same size of unit as separate devices,
-    # and one transistor for ngspice to evaluate rather than count.
-    return f'l={l}u w={count * w}u ng={count} m=1 model=sg13_hv_pmos spiceprefix=X'
+    # matched units: one device with a finger per unit
+    return fingers(count, w, l)
 
 
 def delay(g, col, name, inp, out, side, why, row=0):

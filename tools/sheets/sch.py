@@ -9,6 +9,13 @@ PINS = {
 STUB = {'D': (0, -20), 'S': (0, 20), 'G': (-20, 0), 'B': (20, 0), 'P': (0, -20), 'M': (0, 20), 'c0': (0, -20), 'c1': (0, 20)}
 
 
+def fingers(count, w, l):
+    """Attributes of count matched sg13_hv_pmos units of w x l um drawn as one device of count
+    fingers: the same gate area, and so the same mismatch, and one transistor for ngspice to
+    evaluate rather than count."""
+    return f'l={l}u w={count * w}u ng={count} m=1 model=sg13_hv_pmos spiceprefix=X'
+
+
 class Sheet:
     def __init__(self, source):
         self.lines = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
