@@ -97,7 +97,9 @@ The whole channel, with null_search in Icarus, nulls both pre-strained gauges to
 at every corner (rows main_tt, main and main_one_code) with no repeated run.
 
 CI time: the CI run of efe2986 took 1661 s (27.7 minutes) on 8 cores, against 23 minutes
-before the change and 30 that the work allowed. Each transient bench of the whole channel costs
+before the change and 30 that the work allowed. A second CI run at commit 44c7a9b, whose netlists
+and benches are the same (it changed only how the sheet generators write their attributes), gave
+the same figures in 1879 s (31.3 minutes), so the 30 minutes are not held from run to run. Each transient bench of the whole channel costs
 about three times as much a period as before: the stage has about ten switch events a period in
 place of six, and the phase generator grew with the split. ngspice spends two thirds of its time
 in the PSP model of the MOS devices (perf on a 0.4 ms run of the channel deck, outside the
@@ -108,7 +110,7 @@ on 0.5 us with interpolated crossings (each checked against the finer grid; desi
 generator bench: ideal levels on the core's capacitors stop ngspice" and the settle bench's
 deck), reset_length reads the settling row's runs, the two configurations run side by side, and
 each channel run's DAC sweep runs beside it. The whole channel's 30 sample periods still take
-about 24 minutes in CI and are the longest path; the margin to 30 minutes is small. Not tried
+about 24 to 27 minutes in CI and are the longest path. Not tried
 for CI time: a looser ngspice tolerance (reltol 1e-4 holds the uV offsets), or trtol above 1
 (ngspice sets it to 1 where XSPICE parts are present; copies of the channel deck outside the
 project stopped on "timestep too small" at the end of R with trtol 7 and no XSPICE parts, and in
